@@ -7,11 +7,26 @@ KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD      := build
 NGSPICE    := ngspice -b
 
-.PHONY: all build test varactor-cv ring-law signoff clean
+.PHONY: all build test check signoff varactor-cv ring-law clean
 
 all: build
 
 -include mk/*.mk
+
+# ---------------------------------------------------------------------------
+# Build and test
+# ---------------------------------------------------------------------------
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+build: logic-synth logic-cosim
+
+test:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: signoff test
 
 # ---------------------------------------------------------------------------
 # Law characterisation

@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+INCLUDE = ROOT / "benches" / "include"
 
 # ---------------------------------------------------------------------------
 # Operating point
@@ -68,43 +69,11 @@ def header_at(env, temp):
 # ---------------------------------------------------------------------------
 # Testbench around the core
 # ---------------------------------------------------------------------------
-def trim_sources():
-    lines = ["* trim pins: coarse is binary, fine is a thermometer count"]
-    for bit in range(5):
-        lines.append(f"vcoarse{bit} coarse{bit} 0 {{vdd*(floor(ncoarse/{2**bit}) - 2*floor(ncoarse/{2**(bit+1)}))}}")
-    for unit in range(32):
-        lines.append(f"vfine{unit} fine{unit} 0 {{nfine > {unit} ? vdd : 0}}")
-    return "\n".join(lines)
-
-
-def core_instance(ring_clk="ring_clk", sign="sign"):
-    coarse = " ".join(f"coarse{bit}" for bit in range(4, -1, -1))
-    fine = " ".join(f"fine{unit}" for unit in range(31, -1, -1))
-    return f"xcore vdd 0 vip vin sample {ring_clk} {sign}\n+ {coarse}\n+ {fine}\n+ dayspike_core"
-
-
-# The logic's clock pin and sign synchronizer, as the first inverters of
-# sky130_fd_sc_hd__clkbuf_2 and __dfxtp_1.
-LOGIC_LOAD = """* next stages: the logic's clock and sign inputs
-xclkloadp clk_load ring_clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xclkloadn clk_load ring_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xsgnloadp sgn_load sign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsgnloadn sgn_load sign 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cwire_clk ring_clk 0 10f
-cwire_sign sign 0 5f
-cclk_load clk_load 0 2f
-csgn_load sgn_load 0 2f
-"""
-
-
-def testbench(vdd, input_source, sample_source="vsample sample 0 0", logic_load=True):
+def testbench(input_source, sample_source="vsample sample 0 0", coarse=NOMINAL_COARSE, fine=NOMINAL_FINE):
     """Core with its supply, inputs through 1 kOhm and 2 pF, trim pins and loads."""
-    load = ""
-    if logic_load:
-        load = LOGIC_LOAD
     return f"""
 .include {ROOT}/circuits/dayspike_core.spice
-.param vdd={vdd} ncoarse={NOMINAL_COARSE} nfine={NOMINAL_FINE} vdiff=0 vcm_offset=0
+.param ncoarse={coarse} nfine={fine} vdiff=0 vcm_offset=0
 
 * supply
 vsupply vdd 0 {{vdd}}
@@ -116,11 +85,11 @@ rsourcen sourcen vin 1k
 cinputp vip 0 2p
 cinputn vin 0 2p
 
-{trim_sources()}
+.include {INCLUDE}/trim_pins.inc
 {sample_source}
 
-{core_instance()}
-{load}
+.include {INCLUDE}/core_instance.inc
+.include {INCLUDE}/logic_load.inc
 .ic v(xcore.n1)=0.2 v(xcore.n2)=1.4 v(xcore.n3)=0.2
 """
 
@@ -234,7 +203,7 @@ def deck(env, title, body, control, header=None):
 
 def run_trim(env, window, temp=None):
     header = header_at(env, temp) if temp is not None else None
-    body = testbench(env["vdd"], static_inputs())
+    body = testbench(static_inputs())
     text = deck(env, "trim search", body, trim_control(SETTLE_S, window, env["vdd"]), header)
     rows = parse_steps(run_ngspice(env["dir"], "trim_search", text))
     coarse, fine, freq = choose_trim(rows)
@@ -265,8 +234,7 @@ def bench_trim(env):
 def bench_trim_drift(env):
     coarse, fine, freq27, rows = run_trim(env, SHORT_MEASURE_S, temp=27)
     print_trim(coarse, fine, freq27, rows)
-    body = testbench(env["vdd"], static_inputs()).replace(
-        f"ncoarse={NOMINAL_COARSE} nfine={NOMINAL_FINE}", f"ncoarse={coarse} nfine={fine}")
+    body = testbench(static_inputs(), coarse=coarse, fine=fine)
     control = measure_block("final coarse 0 fine 0", SETTLE_S, FULL_MEASURE_S, env["vdd"])
     text = deck(env, "drift at the trimmed code", body, control.replace("  reset\n", ""))
     rows = parse_steps(run_ngspice(env["dir"], "drift", text))
@@ -320,8 +288,7 @@ def bench_vco_curve(env):
     coarse, fine, freq, rows = run_trim(env, SHORT_MEASURE_S)
     print_trim(coarse, fine, freq, rows)
     sources, windows, stop = staircase(CURVE_POINTS, CM_POINTS, SETTLE_S)
-    body = testbench(env["vdd"], sources).replace(
-        f"ncoarse={NOMINAL_COARSE} nfine={NOMINAL_FINE}", f"ncoarse={coarse} nfine={fine}")
+    body = testbench(sources, coarse=coarse, fine=fine)
     wave = env["dir"] / "curve.txt"
     control = (f"save v(ring_clk) v(xcore.top) v(xcore.bot) v(xcore.n1)\n"
                f"tran {MAX_STEP} {stop:.6g}\n"
@@ -359,7 +326,205 @@ def bench_vco_curve(env):
     print_figure("cm_counts_per_mv", counts_per_mv)
 
 
-BENCHES = {"trim": bench_trim, "trim_drift": bench_trim_drift, "vco_curve": bench_vco_curve}
+# ---------------------------------------------------------------------------
+# Conversion with the logic acting
+# ---------------------------------------------------------------------------
+FIRST_SAMPLE_S = 5e-6
+RESET_RELEASE_S = 1e-6
+READ_DELAY_S = 0.5e-6
+# Known answers: the window after the first capture, then one window each
+CONVERT_WINDOWS = [("zero", 0.0), ("positive", 0.3), ("full_negative", -0.45)]
+OUTPUT_BITS = ([f"code{bit}" for bit in range(7, -1, -1)]
+               + [f"count{bit}" for bit in range(12, -1, -1)] + ["valid"])
+COSIM_IMAGE = ROOT / "build" / "logic" / "dayspike_cosim.vvp"
+
+
+def bits_of(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def convert_stimulus(vdd):
+    """Reset, sample and the stepped input, one level for each window."""
+    captures = [FIRST_SAMPLE_S + index * WINDOW_S for index in range(len(CONVERT_WINDOWS) + 1)]
+    plus, minus = [f"0 {{vdd/2}}"], [f"0 {{vdd/2}}"]
+    for (kind, vdiff), begin in zip(CONVERT_WINDOWS, captures):
+        for source, sign in ((plus, 1), (minus, -1)):
+            source.append(f"{begin:.6g} {{vdd/2 + {sign * vdiff / 2:.4g}}}")
+            source.append(f"{begin + 1e-9:.6g} {{vdd/2 + {sign * vdiff / 2:.4g}}}")
+    inputs = (f"vsourcep sourcep 0 pwl({' '.join(plus)})\n"
+              f"vsourcen sourcen 0 pwl({' '.join(minus)})")
+    half = WINDOW_S / 2
+    sample = (f"vsample sample 0 pulse(0 {{vdd}} {FIRST_SAMPLE_S - 0.5e-9:.6g} 1n 1n {half - 1e-9:.6g} {WINDOW_S:.6g})\n"
+              f"vreset rst_n 0 pwl(0 0 {RESET_RELEASE_S:.6g} 0 {RESET_RELEASE_S + 1e-9:.6g} {{vdd}})")
+    target = "\n".join(f"vtarget{bit} target{bit} 0 {vdd if level else 0}"
+                       for bit, level in zip(range(12, -1, -1), bits_of(TARGET_COUNT, 13)))
+    return inputs, sample + "\n" + target, captures
+
+
+def cosim_logic(vdd):
+    inputs = ["ring_clk", "rst_n", "sample", "sign"] + [f"target{bit}" for bit in range(12, -1, -1)]
+    digital_in = " ".join(f"d_{name}" for name in inputs)
+    digital_out = " ".join(f"d_{name}" for name in OUTPUT_BITS)
+    return f"""
+* logic through the XSPICE bridges, whose default 1 ns delays are cut to 10 ps
+aadc [{' '.join(inputs)}] [{digital_in}] bridge_in
+.model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p
+alogic [{digital_in}] [{digital_out}] logic_model
+.model logic_model d_cosim simulation="ivlng" sim_args=["{COSIM_IMAGE}"]
+adac [{digital_out}] [{' '.join(OUTPUT_BITS)}] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise=10p t_fall=10p
+"""
+
+
+def read_outputs(output, label):
+    """The logic's code, count and valid from the levels that the run measured."""
+    levels = {}
+    for name in OUTPUT_BITS:
+        match = re.search(rf"(?m)^{label}_{name}\s*=\s*(\S+)", output)
+        if not match:
+            raise BenchError(f"the convert run printed no {label}_{name}")
+        levels[name] = float(match.group(1))
+    vdd_level = max(levels.values()) or 1.0
+
+    def word(prefix, width):
+        value = 0
+        for bit in range(width - 1, -1, -1):
+            value = 2 * value + (levels[f"{prefix}{bit}"] > vdd_level / 2)
+        return value
+
+    code = word("code", 8)
+    return {"sign": code >> 7, "magnitude": code & 0x7F, "count_logic": word("count", 13),
+            "valid": int(levels["valid"] > vdd_level / 2)}
+
+
+def bench_convert(env):
+    if not COSIM_IMAGE.exists():
+        raise BenchError(f"{COSIM_IMAGE} is missing: run make logic-cosim")
+    coarse, fine, freq, rows = run_trim(env, SHORT_MEASURE_S)
+    print_trim(coarse, fine, freq, rows)
+    inputs, controls, captures = convert_stimulus(env["vdd"])
+    body = testbench(inputs, controls, coarse=coarse, fine=fine)
+    body += cosim_logic(env["vdd"])
+    stop = captures[-1] + READ_DELAY_S + 0.1e-6
+    reads = [("first", captures[0] + READ_DELAY_S), ("before", captures[1] - 0.2e-6)]
+    reads += [(f"window{index}", capture + READ_DELAY_S) for index, capture in enumerate(captures[1:])]
+    measures = "\n".join(f"meas tran {label}_{name} find v({name}) at={at:.6g}"
+                         for label, at in reads for name in OUTPUT_BITS)
+    wave = env["dir"] / "convert_clock.txt"
+    control = (f"save v(ring_clk) {' '.join(OUTPUT_BITS)}\n"
+               f"option interp\n"
+               f"tran 1n {stop:.6g} 0 {MAX_STEP}\n"
+               f"{measures}\n"
+               f"wrdata {wave} v(ring_clk)\n")
+    output = run_ngspice(env["dir"], "convert", deck(env, "conversion", body, control))
+    time, clock = measure.read_wrdata(wave, 2)
+    edges = measure.crossings(time, clock, env["vdd"] / 2, "rise")
+
+    first = read_outputs(output, "first")
+    before = read_outputs(output, "before")
+    windows = [dict(first, expected={"kind": "first"}, periods_spice=0,
+                    valid=max(first["valid"], before["valid"]))]
+    for index, (kind, vdiff) in enumerate(CONVERT_WINDOWS):
+        record = read_outputs(output, f"window{index}")
+        begin, end = captures[index], captures[index + 1]
+        record["periods_spice"] = sum(1 for edge in edges if begin <= edge < end)
+        record["expected"] = {"kind": kind}
+        windows.append(record)
+        print_figure(f"window{index}_count", record["count_logic"])
+        print_figure(f"window{index}_periods", record["periods_spice"])
+        print_figure(f"window{index}_magnitude", record["magnitude"])
+        print_figure(f"window{index}_sign", record["sign"])
+        print_figure(f"window{index}_valid", record["valid"])
+    print_figure("first_valid", windows[0]["valid"])
+    print_figure("code_errors", measure.code_errors(windows))
+
+
+# ---------------------------------------------------------------------------
+# Supply power
+# ---------------------------------------------------------------------------
+LOGIC_CELLS = ROOT / "build" / "logic" / "dayspike_logic_cells.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CORE_SETTLE_S = 2e-6
+CORE_AVERAGE_S = 1e-6
+LOGIC_RESET_S = 10e-9
+LOGIC_PERIODS = 8
+
+
+def kit_cells(netlist_text):
+    """The kit's definitions of the standard cells that a netlist uses, and nothing else."""
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", netlist_text, re.M))
+    if not used:
+        raise BenchError("the logic netlist uses no kit standard cell")
+    found, keep = {}, None
+    for line in KIT_CELLS.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1] in used:
+            keep = [line]
+            found[words[1]] = keep
+        elif keep is not None:
+            keep.append(line)
+            if words[:1] == [".ends"]:
+                keep = None
+    if missing := used - set(found):
+        raise BenchError("the kit has no " + ", ".join(sorted(missing)))
+    return "\n".join("\n".join(lines) for lines in found.values())
+
+
+def logic_deck(env, period):
+    """The synthesized logic on transistors, clocked at the ring's own period with 1 ns edges."""
+    gates = LOGIC_CELLS.read_text()
+    targets = " ".join(f"target{bit}" for bit in range(12, -1, -1))
+    outputs = " ".join(OUTPUT_BITS)
+    levels = "\n".join(f"vtarget{bit} target{bit} 0 {env['vdd'] if level else 0}"
+                       for bit, level in zip(range(12, -1, -1), bits_of(TARGET_COUNT, 13)))
+    start = LOGIC_RESET_S + 2 * period
+    stop = start + LOGIC_PERIODS * period
+    body = f"""
+{kit_cells(gates)}
+{gates}
+vsupply vdd 0 {env['vdd']}
+vclock ring_clk 0 pulse(0 {env['vdd']} {LOGIC_RESET_S:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g})
+vreset rst_n 0 pwl(0 0 {LOGIC_RESET_S / 2:.6g} 0 {LOGIC_RESET_S / 2 + 1e-9:.6g} {env['vdd']})
+vsample sample 0 0
+vsign sign 0 0
+{levels}
+xlogic vdd 0 ring_clk rst_n sample sign {targets} {outputs} dayspike_logic_gates
+"""
+    control = (f"tran 0.05n {stop:.6g}\n"
+               f"meas tran logic_current avg i(vsupply) from={start:.6g} to={stop:.6g}\n")
+    return deck(env, "logic power", body, control), stop
+
+
+def bench_power(env):
+    if not LOGIC_CELLS.exists():
+        raise BenchError(f"{LOGIC_CELLS} is missing: run make logic-synth")
+    stop = CORE_SETTLE_S + CORE_AVERAGE_S
+    control = (f"tran {MAX_STEP} {stop:.6g}\n"
+               f"meas tran core_current avg i(vsupply) from={CORE_SETTLE_S:.6g} to={stop:.6g}\n"
+               f"meas tran tfirst when v(ring_clk)={env['vdd'] / 2:.4g} rise=1 td={CORE_SETTLE_S:.6g}\n"
+               f"meas tran tlast when v(ring_clk)={env['vdd'] / 2:.4g} rise=41 td={CORE_SETTLE_S:.6g}\n")
+    output = run_ngspice(env["dir"], "power_core", deck(env, "core power", testbench(static_inputs()), control))
+    values = {}
+    for name in ("core_current", "tfirst", "tlast"):
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", output)
+        if not match:
+            raise BenchError(f"the core power run printed no {name}")
+        values[name] = float(match.group(1))
+    period = (values["tlast"] - values["tfirst"]) / 40
+    text, _ = logic_deck(env, period)
+    output = run_ngspice(env["dir"], "power_logic", text)
+    match = re.search(r"(?m)^logic_current\s*=\s*(\S+)", output)
+    if not match:
+        raise BenchError("the logic power run printed no logic_current")
+    core_uw = -values["core_current"] * env["vdd"] * 1e6
+    logic_uw = -float(match.group(1)) * env["vdd"] * 1e6
+    print_figure("ring_mhz", 1e-6 / period)
+    print_figure("core_uw", core_uw)
+    print_figure("logic_uw", logic_uw)
+    print_figure("supply_uw", core_uw + logic_uw)
+
+
+BENCHES = {"convert": bench_convert, "power": bench_power, "trim": bench_trim, "trim_drift": bench_trim_drift, "vco_curve": bench_vco_curve}
 
 
 def main(argv=None):

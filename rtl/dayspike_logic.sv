@@ -1,0 +1,171 @@
+// ===========================================================================
+// dayspike_logic.sv  Edge counter and code logic
+// ===========================================================================
+
+`timescale 1ns / 1ps
+
+// ---------------------------------------------------------------------------
+// Integrated clock gate
+// ---------------------------------------------------------------------------
+
+module dayspike_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 icg (
+    .CLK  (clk),
+    .GATE (enable),
+    .GCLK (gated_clk)
+  );
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule
+
+// ---------------------------------------------------------------------------
+// Conversion logic
+// ---------------------------------------------------------------------------
+
+module dayspike_logic (
+  input  logic        ring_clk,
+  input  logic        rst_n,
+  input  logic        sample,
+  input  logic        sign,
+  input  logic [12:0] target,
+  output logic [7:0]  code,
+  output logic [12:0] count,
+  output logic        valid
+);
+
+  localparam int unsigned SEQUENCE_LENGTH = 4;
+  localparam logic [6:0]  MAGNITUDE_MAX   = 7'd127;
+
+  // Reset synchronizer
+  logic reset_meta_n;
+  logic reset_n;
+
+  always_ff @(posedge ring_clk or negedge rst_n)
+    if (!rst_n) {reset_n, reset_meta_n} <= 2'b00;
+    else        {reset_n, reset_meta_n} <= {reset_meta_n, 1'b1};
+
+  // Sample synchronizer and edge detector
+  // These flops reset to 1, so a release of reset while sample is already
+  // high does not look like a rising edge and makes no capture.
+  logic sample_meta;
+  logic sample_sync;
+  logic sample_last;
+  logic capture_pulse;
+
+  always_ff @(posedge ring_clk or negedge reset_n)
+    if (!reset_n) {sample_last, sample_sync, sample_meta} <= 3'b111;
+    else          {sample_last, sample_sync, sample_meta} <= {sample_sync, sample_meta, sample};
+
+  assign capture_pulse = sample_sync & ~sample_last;
+
+  // Sign synchronizer
+  logic sign_meta;
+  logic sign_sync;
+
+  always_ff @(posedge ring_clk or negedge reset_n)
+    if (!reset_n) {sign_sync, sign_meta} <= 2'b00;
+    else          {sign_sync, sign_meta} <= {sign_meta, sign};
+
+  // Free-running edge counter
+  logic [12:0] edge_count;
+
+  always_ff @(posedge ring_clk or negedge reset_n)
+    if (!reset_n) edge_count <= '0;
+    else          edge_count <= edge_count + 13'd1;
+
+  // Clock gates
+  // The gated registers take the falling ring edge, half a period away from
+  // the edge that moves the counter and the synchronizers. The data they
+  // capture is then stable across the insertion delay of the gates, which
+  // is not balanced against the ungated flops.
+  logic                       ring_clk_n;
+  logic [SEQUENCE_LENGTH-1:0] sequence_step;
+  logic                       sequence_enable;
+  logic                       capture_clk;
+  logic                       code_clk;
+  logic                       sequence_clk;
+
+  assign ring_clk_n      = ~ring_clk;
+  assign sequence_enable = capture_pulse | (|sequence_step);
+
+  dayspike_clock_gate capture_gate (
+    .clk       (ring_clk_n),
+    .enable    (capture_pulse),
+    .gated_clk (capture_clk)
+  );
+
+  dayspike_clock_gate code_gate (
+    .clk       (ring_clk_n),
+    .enable    (sequence_step[0]),
+    .gated_clk (code_clk)
+  );
+
+  dayspike_clock_gate sequence_gate (
+    .clk       (ring_clk_n),
+    .enable    (sequence_enable),
+    .gated_clk (sequence_clk)
+  );
+
+  // Capture and window count
+  // The difference is taken modulo 2^13, so the counter phase left at the
+  // end of one window carries into the next.
+  logic [12:0] capture;
+  logic        primed;
+  logic        window_valid;
+
+  always_ff @(posedge capture_clk or negedge reset_n)
+    if (!reset_n) begin
+      capture      <= '0;
+      count        <= '0;
+      primed       <= 1'b0;
+      window_valid <= 1'b0;
+    end else begin
+      capture      <= edge_count;
+      count        <= edge_count - capture;
+      primed       <= 1'b1;
+      window_valid <= primed;
+    end
+
+  // Saturating magnitude
+  logic [13:0] distance;
+  logic [6:0]  magnitude;
+
+  assign distance = {1'b0, target} - {1'b0, count};
+
+  assign magnitude = distance[13]     ? '0
+                   : |distance[12:7] ? MAGNITUDE_MAX
+                   :                   distance[6:0];
+
+  // Code and sign register
+  always_ff @(posedge code_clk or negedge reset_n)
+    if (!reset_n) code <= '0;
+    else          code <= {sign_sync, magnitude};
+
+  // Valid sequencer
+  always_ff @(posedge sequence_clk or negedge reset_n)
+    if (!reset_n) begin
+      sequence_step <= '0;
+      valid         <= 1'b0;
+    end else begin
+      sequence_step <= {sequence_step[SEQUENCE_LENGTH-2:0], capture_pulse};
+
+      if (capture_pulse)
+        valid <= 1'b0;
+      else if (sequence_step[SEQUENCE_LENGTH-1])
+        valid <= window_valid;
+    end
+
+endmodule

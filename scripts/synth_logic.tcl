@@ -1,0 +1,41 @@
+# ===========================================================================
+# synth_logic.tcl  Yosys synthesis of the conversion logic
+# ===========================================================================
+
+yosys -import
+
+set root    [file normalize [file join [file dirname [info script]] ..]]
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set output  [expr {[info exists ::env(LOGIC_BUILD)] ? $::env(LOGIC_BUILD) : "$root/build/logic"}]
+file mkdir $output
+
+# Cells kept out of mapping
+# The low-power and zero-drive variants need extra rails or are too weak to
+# drive a routed net, so they are not offered to the mapper.
+set dont_use {*lpflow* *_0 *probe* *clkdlybuf* *dlygate* *dlymetal*}
+set abc_dont_use {}
+foreach pattern $dont_use { lappend abc_dont_use -dont_use $pattern }
+
+# Read
+read_liberty -lib $liberty
+read_slang -D SYNTHESIS --top dayspike_logic $root/rtl/dayspike_logic.sv
+hierarchy -check -top dayspike_logic
+
+# Generic synthesis
+synth -top dayspike_logic -flatten
+
+# Technology mapping
+dfflibmap -liberty $liberty {*}$abc_dont_use
+abc -liberty $liberty {*}$abc_dont_use
+opt_clean -purge
+
+# Ties and buffers
+setundef -zero
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+insbuf -buf sky130_fd_sc_hd__buf_2 A X
+opt_clean -purge
+
+# Report and write
+check -assert
+tee -o $output/dayspike_logic_stat.txt stat -liberty $liberty
+write_verilog -noattr -noexpr -nohex -nodec $output/dayspike_logic_gates.v

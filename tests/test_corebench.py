@@ -1,0 +1,81 @@
+# ===========================================================================
+# test_corebench.py  Trim choice and curve arithmetic of the benches
+# ===========================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import corebench  # noqa: E402
+
+TARGET = corebench.TARGET_HZ
+
+
+def final(coarse, fine, hz):
+    return ("final", coarse, fine, hz, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Trim choice
+# ---------------------------------------------------------------------------
+def test_nearer_final_code_is_kept_in_both_orders():
+    low, high = final(16, 9, TARGET - 10e3), final(16, 10, TARGET + 28e3)
+    assert corebench.choose_trim([low, high])[:2] == (16, 9)
+    assert corebench.choose_trim([high, low])[:2] == (16, 9)
+    low, high = final(16, 9, TARGET - 30e3), final(16, 10, TARGET + 5e3)
+    assert corebench.choose_trim([low, high])[:2] == (16, 10)
+    assert corebench.choose_trim([high, low])[:2] == (16, 10)
+
+
+def test_fine_code_zero_is_a_good_result():
+    steps = [("step", 16, 0, TARGET - 10e3, 0.0), final(16, 0, TARGET - 10e3), final(16, 1, TARGET + 28e3)]
+    coarse, fine, hz = corebench.choose_trim(steps)
+    assert (coarse, fine) == (16, 0)
+    assert abs(hz - TARGET) < corebench.TRIM_LIMIT_HZ
+
+
+def test_search_without_two_finals_fails():
+    with pytest.raises(corebench.BenchError):
+        corebench.choose_trim([final(16, 3, TARGET)])
+    with pytest.raises(corebench.BenchError):
+        corebench.choose_trim([])
+
+
+def test_step_lines_parse_and_garbled_lines_fail():
+    log = ("step coarse 16 fine 0 5.1e+07 -1.5\n"
+           "final coarse 15 fine 7 5.12001e+07 0.25\n")
+    rows = corebench.parse_steps(log)
+    assert rows == [("step", 16, 0, 5.1e7, -1.5), ("final", 15, 7, 5.12001e7, 0.25)]
+    with pytest.raises(corebench.BenchError):
+        corebench.parse_steps("step coarse 16 fine 0 nan-ish 0.1\n")
+
+
+# ---------------------------------------------------------------------------
+# Curve arithmetic
+# ---------------------------------------------------------------------------
+def square_law(edge_v):
+    """A curve that falls exactly one code at edge_v."""
+    gain = corebench.CODE_HZ / edge_v**2
+    points = [0.0, 0.008, 0.016, 0.024, 0.032, 0.048, 0.1]
+    return {v: TARGET - gain * v * v for v in points}
+
+
+def test_zero_code_width_of_an_exact_square_law():
+    assert corebench.zero_code_width(square_law(0.0314)) == pytest.approx(0.0314, rel=0.02)
+    assert corebench.zero_code_width(square_law(0.020)) == pytest.approx(0.020, rel=0.02)
+
+
+def test_zero_code_width_fails_on_a_flat_curve():
+    with pytest.raises(corebench.BenchError):
+        corebench.zero_code_width({0.0: TARGET, 0.016: TARGET - 100.0, 0.1: TARGET - 1e3})
+
+
+def test_staircase_windows_follow_the_points():
+    sources, windows, stop = corebench.staircase([0.0, 0.1, -0.1], [0.005], 2e-6)
+    hold = corebench.CURVE_SETTLE_S + corebench.CURVE_WINDOW_S
+    assert [w[0] for w in windows] == [0.0, 0.1, -0.1, 0.0]
+    assert windows[3][1] == 0.005
+    assert windows[1][2] == pytest.approx(2e-6 + hold + corebench.CURVE_SETTLE_S)
+    assert stop == pytest.approx(2e-6 + 4 * hold)
+    assert "vsourcep" in sources and "vsourcen" in sources
