@@ -7,7 +7,7 @@ KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD      := build
 NGSPICE    := ngspice -b
 
-.PHONY: all build test check signoff varactor-cv ring-law clean
+.PHONY: all build test check signoff varactor-cv ring-law ring-step clean
 
 all: build
 
@@ -50,6 +50,13 @@ ring-law:
 	     -e "s/@POINTS@/30u 32u/" -e "s/@BOTS@/0.16 0.25/" benches/blocks/ring_law.sp > $(BUILD)/law/ring_law.sp
 	@$(NGSPICE) $(BUILD)/law/ring_law.sp > $(BUILD)/law/ring_law.log 2>&1
 	@grep -E '^(columns|row)' $(BUILD)/law/ring_law.log
+
+ring-step:
+	@mkdir -p $(BUILD)/law
+	@sed -e "s#@LIB@#$(KIT_LIB)#" -e "s/@SECTION@/tt/" -e "s/@TEMP@/27/" -e "s#@ROOT@#$(CURDIR)#" \
+	     benches/blocks/ring_step.sp > $(BUILD)/law/ring_step.sp
+	@$(NGSPICE) $(BUILD)/law/ring_step.sp > $(BUILD)/law/ring_step.log 2>&1
+	@grep -E '^(columns|row)' $(BUILD)/law/ring_step.log
 
 clean:
 	rm -rf $(BUILD)
