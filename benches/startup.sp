@@ -70,14 +70,16 @@ vsample sample 0 0
 xprobe probe_drain xcore.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vprobe probe_drain 0 0.9
 
-.tran 0.1n 40u
-.meas tran bias_final avg i(vprobe) from=36u to=40u
-.meas tran bias_time when i(vprobe)='0.95*bias_final' rise=1
-.meas tran bias_us param='bias_time*1e6'
+.tran 0.4n 40u
 
 .control
 save v(ring_clk) i(vprobe)
 run
+meas tran bias_final avg i(vprobe) from=36u to=40u
+let threshold = 0.95*bias_final
+meas tran bias_time when i(vprobe)=$&threshold rise=1
+let bias_us = bias_time*1e6
+echo "bias_us = $&bias_us"
 wrdata startup_clock.txt v(ring_clk)
 .endc
 .end

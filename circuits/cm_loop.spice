@@ -63,8 +63,10 @@ xsteer bot   steer vss  vss sky130_fd_pr__nfet_01v8     w=5.6 l=1 nf=1 ad=1.62  
 * ---------------------------------------------------------------------------
 * 0.9 x I_main and 0.9 x 2^k x 1.5% x I_main at the vbn unit's density
 * (4 um per 2.5 uA, L = 1 um), so every leg stays in moderate inversion at
-* the 0.12 V to 0.16 V that bot leaves it.
-xmain  bot   vbn   vss  vss sky130_fd_pr__nfet_01v8     w=40    l=1 nf=10 ad=6.44  as=6.44  pd=47.7  ps=47.7
+* the 0.12 V to 0.19 V that bot leaves it. The main copy is 7% wider than
+* its share, because at V(bot) = 0.19 V the legs carry less than the unit
+* and the steered leg then sat near its top, 38 mV off vcm_ref at tt.
+xmain  bot   vbn   vss  vss sky130_fd_pr__nfet_01v8     w=43    l=1 nf=10 ad=6.92  as=6.92  pd=51.3  ps=51.3
 xc4    bot   vbn   s4   vss sky130_fd_pr__nfet_01v8     w=8.29  l=1 nf=1  ad=2.4   as=2.4   pd=17.2  ps=17.2
 xc3    bot   vbn   s3   vss sky130_fd_pr__nfet_01v8     w=4.15  l=1 nf=1  ad=1.2   as=1.2   pd=8.88  ps=8.88
 xc2    bot   vbn   s2   vss sky130_fd_pr__nfet_01v8     w=2.07  l=1 nf=1  ad=0.6   as=0.6   pd=4.72  ps=4.72

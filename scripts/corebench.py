@@ -90,7 +90,10 @@ cinputn vin 0 2p
 
 .include {INCLUDE}/core_instance.inc
 .include {INCLUDE}/logic_load.inc
+* Start near the running state. From the DC point the common mode took
+* several microseconds to settle, which biased the first measurements.
 .ic v(xcore.n1)=0.2 v(xcore.n2)=1.4 v(xcore.n3)=0.2
+.ic v(xcore.top)=1.49 v(xcore.bot)=0.19 v(xcore.cm_sense)=0.81
 """
 
 
@@ -103,16 +106,24 @@ def static_inputs():
 # Trim search in ngspice's control language
 # ---------------------------------------------------------------------------
 def measure_block(label, settle, window, vdd):
-    """Run one transient at the present codes and echo its frequency and common-mode error."""
-    periods = max(int(window * TARGET_HZ * 0.97), 10)
+    """Run one transient at the present codes and echo its frequency and common-mode error.
+
+    Ten periods give a first estimate, and the frequency is then timed over as
+    many whole periods as the window holds, so any ring frequency fits.
+    """
     stop = settle + window
+    level = f"{vdd / 2:.4g}"
     return f"""  reset
   tran {MAX_STEP} {stop:.4g}
-  meas tran tfirst when v(ring_clk)={vdd / 2:.4g} rise=1 td={settle:.4g}
-  meas tran tlast when v(ring_clk)={vdd / 2:.4g} rise={periods + 1} td={settle:.4g}
+  meas tran tfirst when v(ring_clk)={level} rise=1 td={settle:.4g}
+  meas tran ttenth when v(ring_clk)={level} rise=11 td={settle:.4g}
+  let periods = floor(({stop:.4g} - tfirst) * 10 / (ttenth - tfirst)) - 1
+  let lastedge = periods + 1
+  set lastedge = "$&lastedge"
+  meas tran tlast when v(ring_clk)={level} rise=$lastedge td={settle:.4g}
   meas tran cmsense avg v(xcore.cm_sense) from={settle:.4g} to={stop:.4g}
   meas tran cmref avg v(xcore.xcm.vcm_ref) from={settle:.4g} to={stop:.4g}
-  let freq = {periods}/(tlast-tfirst)
+  let freq = periods/(tlast-tfirst)
   let cmerror = (cmsense-cmref)*1000
   echo "{label} $&freq $&cmerror"
 """
@@ -247,18 +258,23 @@ def bench_trim_drift(env):
 
 
 # Points of the curve, in V, each held for one settling and one measurement
-CURVE_POINTS = [0.0, 0.008, 0.016, 0.024, 0.032, 0.040, 0.048, 0.100, 0.150, 0.200, 0.250,
-                0.300, 0.350, 0.390, 0.400, 0.410, 0.450, -0.008, -0.016, -0.032, -0.048,
-                -0.400, -0.450]
+CURVE_POINTS = [0.0, 0.008, 0.016, 0.024, 0.032, 0.040, 0.048, 0.064, 0.080, 0.100,
+                -0.008, -0.016, -0.032, -0.048, -0.100, 0.150, 0.200, 0.250, 0.300,
+                0.350, 0.400, 0.450, -0.400, -0.450]
 CM_POINTS = [0.005, -0.005]
 CURVE_SETTLE_S = 0.7e-6
 CURVE_WINDOW_S = 1.0e-6
+FIT_LIMIT_V = 0.100
 
 
 def staircase(points, cm_points, start):
-    """PWL sources holding each point for a settling time and a measurement window."""
+    """PWL sources holding each point for a settling time and a measurement window.
+
+    The common-mode points come right after the first zero point, while the
+    ring is still at zero input.
+    """
     hold = CURVE_SETTLE_S + CURVE_WINDOW_S
-    steps = [(value, 0.0) for value in points] + [(0.0, offset) for offset in cm_points]
+    steps = [(points[0], 0.0)] + [(0.0, offset) for offset in cm_points] + [(value, 0.0) for value in points[1:]]
     plus, minus, windows = [], [], []
     for index, (vdiff, offset) in enumerate(steps):
         begin = start + index * hold
@@ -273,15 +289,27 @@ def staircase(points, cm_points, start):
     return source_text, windows, start + len(steps) * hold
 
 
+def square_fit(curve, limit=FIT_LIMIT_V):
+    """Least-squares f = f0 - a * Vdiff^2 over the points within the limit."""
+    points = [(vdiff * vdiff, hz) for vdiff, hz in curve.items() if abs(vdiff) <= limit]
+    if len(points) < 3:
+        raise BenchError(f"only {len(points)} curve points within {limit} V")
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise BenchError("the curve points within the fit all have the same Vdiff")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return mean_y - slope * mean_x, -slope
+
+
 def zero_code_width(curve):
-    """Vdiff where the frequency has fallen one code, interpolated in Vdiff squared."""
-    f0 = curve[0.0]
-    points = sorted((vdiff, f0 - freq) for vdiff, freq in curve.items() if vdiff >= 0)
-    for (v_low, drop_low), (v_high, drop_high) in zip(points, points[1:]):
-        if drop_low < CODE_HZ <= drop_high:
-            share = (CODE_HZ - drop_low) / (drop_high - drop_low)
-            return (v_low**2 + share * (v_high**2 - v_low**2)) ** 0.5
-    raise BenchError("the curve never falls by one code within the measured points")
+    """Vdiff where the fitted square law has fallen one code."""
+    _, gain = square_fit(curve)
+    if gain <= 0:
+        raise BenchError("the curve does not fall with |Vdiff| near zero")
+    return (CODE_HZ / gain) ** 0.5
 
 
 def bench_vco_curve(env):
@@ -297,7 +325,8 @@ def bench_vco_curve(env):
                f"meas tran low_v min v(xcore.n1) from={SETTLE_S:.4g} to={SETTLE_S + CURVE_WINDOW_S:.6g}\n"
                f"wrdata {wave} v(ring_clk)\n")
     output = run_ngspice(env["dir"], "curve", deck(env, "frequency curve", body, control))
-    time, clock = measure.read_wrdata(wave, 2)
+    time, values = measure.read_wrdata(wave, 1)
+    clock = values[0]
     curve, cm_shift = {}, {}
     for vdiff, offset, begin, end in windows:
         hz, _ = measure.frequency(time, clock, env["vdd"] / 2, begin, end)
@@ -313,12 +342,15 @@ def bench_vco_curve(env):
     for vdiff, hz in sorted(curve.items()):
         label = f"{'m' if vdiff < 0 else 'p'}{abs(vdiff) * 1000:03.0f}mv"
         print_figure(f"f_{label}_mhz", hz / 1e6)
-    excursion = curve[0.0] - curve[0.400]
-    slope = (curve[0.390] - curve[0.410]) / 0.020
+    f0, _ = square_fit(curve)
+    excursion = f0 - curve[0.400]
+    slope = (curve[0.350] - curve[0.450]) / 0.100
     full_scale_width = CODE_HZ / slope
     zero_width = zero_code_width(curve)
+    print_figure("f0_fit_mhz", f0 / 1e6)
     print_figure("excursion_mhz", excursion / 1e6)
-    print_figure("excursion_neg_mhz", (curve[0.0] - curve[-0.400]) / 1e6)
+    print_figure("excursion_neg_mhz", (f0 - curve[-0.400]) / 1e6)
+    print_figure("full_scale_codes", (f0 - curve[0.450]) / CODE_HZ)
     print_figure("zero_code_width_mv", zero_width * 1000)
     print_figure("full_scale_code_width_mv", full_scale_width * 1000)
     print_figure("width_ratio", zero_width / full_scale_width)
@@ -417,7 +449,8 @@ def bench_convert(env):
                f"{measures}\n"
                f"wrdata {wave} v(ring_clk)\n")
     output = run_ngspice(env["dir"], "convert", deck(env, "conversion", body, control))
-    time, clock = measure.read_wrdata(wave, 2)
+    time, values = measure.read_wrdata(wave, 1)
+    clock = values[0]
     edges = measure.crossings(time, clock, env["vdd"] / 2, "rise")
 
     first = read_outputs(output, "first")

@@ -11,21 +11,26 @@ import measure  # noqa: E402
 
 FINAL_SPAN_S = 4e-6
 TOLERANCE = 0.01
+# Periods averaged in each reading. Edge times carry about 0.2 ns of
+# time-step error, 2% of one period, so single periods can't resolve 1%.
+PERIODS_PER_READING = 10
 
 
-def settling_time(time, clock, level, tolerance=TOLERANCE, final_span=FINAL_SPAN_S):
-    """First time after which every clock period stays within tolerance of the final period."""
+def settling_time(time, clock, level, tolerance=TOLERANCE, final_span=FINAL_SPAN_S,
+                  periods=PERIODS_PER_READING):
+    """First time after which every reading of the clock frequency stays within tolerance of its final value."""
     edges = measure.crossings(time, clock, level, "rise")
-    if len(edges) < 10:
+    if len(edges) < 4 * periods:
         raise ValueError(f"the clock made only {len(edges)} rising edges")
-    periods = [(later, later - earlier) for earlier, later in zip(edges, edges[1:])]
+    readings = [(edges[index + periods], (edges[index + periods] - edges[index]) / periods)
+                for index in range(len(edges) - periods)]
     end = edges[-1]
-    final = [period for stamp, period in periods if stamp >= end - final_span]
-    if len(final) < 5:
+    final = [period for stamp, period in readings if stamp >= end - final_span]
+    if len(final) < periods:
         raise ValueError("too few periods in the final span")
     reference = sum(final) / len(final)
     settled = edges[0]
-    for stamp, period in periods:
+    for stamp, period in readings:
         if abs(period - reference) > tolerance * reference:
             settled = stamp
     if settled >= end - final_span:
@@ -39,7 +44,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True, help="supply in V; the clock is read at half of it")
     args = parser.parse_args(argv)
     try:
-        time, clock = measure.read_wrdata(args.wave, 2)
+        time, values = measure.read_wrdata(args.wave, 1)
+        clock = values[0]
         settled, frequency = settling_time(time, clock, args.vdd / 2)
     except (ValueError, OSError) as error:
         print(f"startup_clock: {error}", file=sys.stderr)

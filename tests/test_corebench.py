@@ -66,16 +66,31 @@ def test_zero_code_width_of_an_exact_square_law():
     assert corebench.zero_code_width(square_law(0.020)) == pytest.approx(0.020, rel=0.02)
 
 
-def test_zero_code_width_fails_on_a_flat_curve():
+def test_zero_code_width_through_measurement_noise():
+    curve = square_law(0.045)
+    for index, vdiff in enumerate(sorted(curve)):
+        curve[vdiff] += 8e3 * (1 if index % 2 else -1)
+    assert corebench.zero_code_width(curve) == pytest.approx(0.045, rel=0.15)
+
+
+def test_square_fit_finds_the_zero_input_frequency():
+    f0, gain = corebench.square_fit(square_law(0.040))
+    assert f0 == pytest.approx(TARGET, abs=1.0)
+    assert gain == pytest.approx(corebench.CODE_HZ / 0.040**2, rel=1e-6)
+
+
+def test_zero_code_width_fails_on_a_flat_or_rising_curve():
     with pytest.raises(corebench.BenchError):
-        corebench.zero_code_width({0.0: TARGET, 0.016: TARGET - 100.0, 0.1: TARGET - 1e3})
+        corebench.zero_code_width({0.0: TARGET, 0.016: TARGET + 100.0, 0.1: TARGET + 1e3})
+    with pytest.raises(corebench.BenchError):
+        corebench.zero_code_width({0.0: TARGET, 0.3: TARGET - 1e5})
 
 
 def test_staircase_windows_follow_the_points():
     sources, windows, stop = corebench.staircase([0.0, 0.1, -0.1], [0.005], 2e-6)
     hold = corebench.CURVE_SETTLE_S + corebench.CURVE_WINDOW_S
-    assert [w[0] for w in windows] == [0.0, 0.1, -0.1, 0.0]
-    assert windows[3][1] == 0.005
-    assert windows[1][2] == pytest.approx(2e-6 + hold + corebench.CURVE_SETTLE_S)
+    assert [w[0] for w in windows] == [0.0, 0.0, 0.1, -0.1]
+    assert windows[1][1] == 0.005
+    assert windows[2][2] == pytest.approx(2e-6 + 2 * hold + corebench.CURVE_SETTLE_S)
     assert stop == pytest.approx(2e-6 + 4 * hold)
     assert "vsourcep" in sources and "vsourcen" in sources
