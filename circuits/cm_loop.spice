@@ -55,8 +55,10 @@ xdio   steer steer    vss  vss sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58 
 * ---------------------------------------------------------------------------
 * Steered sink
 * ---------------------------------------------------------------------------
-* 2.8 times the diode: 0 to 7 uA, 0 to 23% of the ring current
-xsteer bot   steer vss  vss sky130_fd_pr__nfet_01v8     w=5.6 l=1 nf=1 ad=1.62  as=1.62  pd=11.8  ps=11.8
+* 4.2 times the diode: 0 to 10.5 uA, 0 to 30% of the ring current. At
+* 2.8 times the range ended near 7 uA at ff_hot, where the loop sat 51 mV
+* off vcm_ref and overshot by 24% at the coarse carry.
+xsteer bot   steer vss  vss sky130_fd_pr__nfet_01v8     w=8.4 l=1 nf=2 ad=1.22  as=2.44  pd=9.0   ps=18.0
 
 * ---------------------------------------------------------------------------
 * Copy of the trim source
