@@ -33,7 +33,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - The common-mode loop crosses over near 70 MHz on 1 pF, and a coarse MSB step rails it.
      - blocker
      - MIM capacitors on top and bot, a fixed sink that copies the coarse array, an OTA that steers only a 0 to 20% leg, no series RC.
-     - cm_step at every corner (overshoot_pct, settling), trim (cm error after each step)
+     - cm_step at every corner (overshoot_pct, settling), trim (cm error after each step). The planted swap of the OTA inputs is caught only at ff_hot, because the loop then settles at a self-limited point and cm_step judges overshoot, not the regulation error.
    * - R3
      - Keeping a bit while the frequency is below target lands one fine step low, and fine held at mid-range leaves gaps at the MSB carry.
      - major
@@ -63,12 +63,12 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - The zero-input count moved about one count per millivolt of input common-mode offset.
      - major
      - vcm_ref comes from a res_high_po divider between vip and vin, scaled to 0.86, so the ring follows the inputs' common mode.
-     - vco_curve (cm_counts_per_mv)
+     - vco_curve (cm_counts_per_mv). It read 1.08 counts per mV at tt, about what the plan expected without the divider, so the fix does not work as intended yet. The cause is open and listed in signoff/pending (r8_cm_sensitivity).
    * - R9
      - A beta-multiplier bias moves the trimmed count by hundreds of counts over 0 to 70 C.
      - major
      - PTAT and CTAT currents mixed in bias_gen against the ring's own coefficient.
-     - trim_drift at tt, 0 and 70 C, with the code trimmed at 27 C
+     - trim_drift at tt, 0 and 70 C, with the code trimmed at 27 C. It read -36.7 counts at 0 C and +28.3 counts at 70 C, inside the design budget of 60 and outside the stretch row of 20.
    * - R10
      - A raised target pin asks for more than the trim range.
      - major

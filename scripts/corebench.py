@@ -10,6 +10,7 @@ sign-off header and netlist, and prints its figures as 'name = value'.
 
 import argparse
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -569,6 +570,7 @@ def main(argv=None):
     except (BenchError, ValueError, OSError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
+    print_figure("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
     return 0
 
 
