@@ -175,7 +175,8 @@ Note that the full-scale code at Vdiff = -0.45 V needs 127 codes of 16 kHz,
 2.03 MHz, which attempt 3 clears at tt with about 20% margin.
 
 On the whole core, with the top source and the common-mode loop in place of
-the ideal supplies, vco_curve (schematic, signoff sim at revision 4973e88)
-gave 1.887 MHz at tt, 1.472 MHz at ss_cold and 2.167 MHz at ff_hot, all at
-1.8 V. The best figure on the row is therefore 1.887 MHz at tt, and the
-full-scale code at 0.45 V holds 147.8 codes at tt.
+the ideal supplies, vco_curve (schematic, the .ci/run of revision 9bc5adc)
+gave 2.023 MHz at tt, 1.611 MHz at ss_cold and 2.259 MHz at ff_hot, all at
+1.8 V. The row's worst figure is 1.611 MHz at ss_cold. An earlier run at
+revision 4973e88, before the steered sink was widened, gave 1.887 MHz at tt
+with a full-scale code at 0.45 V of 147.8 codes.

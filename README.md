@@ -32,31 +32,29 @@ steps.
 ## 2. Results
 
 Every figure below comes from a transistor-level schematic simulation (no
-layout is drawn yet) in a `signoff sim signoff/dayspike_adc.toml BENCH
---corner CORNER` run of revisions 4973e88 to 7c219be, one run for each bench
-and corner, made on 2026-12-22. Rows marked open stand in signoff/pending.
-The vco_curve, trim and trim_drift figures were made before the steered
-sink was widened (cm_loop, 5.6 to 8.4 um), and power before the fixed sink
-was widened (40 to 43 um).
+layout is drawn yet) in the run of `.ci/run` on a clean clone of revision
+9bc5adc, made on 2026-12-22, whose circuits are those of this revision.
+That run ended SIGNOFF FAIL only because the two function rows were not yet
+in signoff/pending. Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Excursion, 0 to 0.4 V (MHz) | at least 2.1 | 1.887 | 1.472 | 2.167 | open, law too weak |
-| Zero-code over full-scale width | at least 16 at tt | 20.3 | 19.2 | 19.4 | met |
-| Trimmed zero-input error (kHz) | within 32 | +9.0 | +9.7 | -6.8 | met |
-| Trimmed error, 10 mismatch samples at tt (kHz) | within 32 | -11.5 to +8.7 | | | met |
-| Trimmed count drift, 0 and 70 C (counts) | within 20, stretch | -36.7, +28.3 | | | stretch, missed |
+| Excursion, 0 to 0.4 V at 1.8 V (MHz) | at least 2.1 | 2.023 | 1.611 | 2.259 | open, law too weak |
+| Zero-code over full-scale width | at least 16 at tt | 19.4 | 21.0 | 19.7 | met |
+| Trimmed zero-input error, 1.8 V, 27 C (kHz) | within 32 | +11.9 | -9.9 | +10.6 | met |
+| Trimmed error, 10 mismatch samples at tt (kHz) | within 32 | -9.1 to +11.1 | | | met |
+| Trimmed count drift, 0 and 70 C (counts) | within 20, stretch | -32.2, +19.1 | | | stretch, missed |
 | Comparator offset, 3 sigma of 20 samples (mV) | within 25 | 5.5 | | | met |
-| Supply power at zero input (uW) | at most 200 | 130.9 | | | met |
+| Supply power at zero input (uW) | at most 200 | 130.1 | | | met |
 | Code errors in the conversion | 0 | 2 | 2 | 2 | open, bench stimulus fault |
 | Common-mode step overshoot (%) | at most 20 | 12.4 | 3.9 | 19.3 | met |
 | Bias start-up (us) | at most 50 | 8.9 | 9.1 | 8.8 | met |
-| Clock start-up (us) | at most 50 | 19.2 | 20.8 | 16.7 | met |
+| Clock start-up (us) | at most 50 | 19.6 | 20.7 | 16.6 | met |
 | Model rows, logic bench, flow | | | | | open, not built |
 
-The power figure is the core at the nominal trim code (100.9 uW) plus the
+The power figure is the core at the nominal trim code (about 100 uW) plus the
 synthesized logic on kit standard cells, simulated apart and clocked at
-the core's own ring frequency with 1 ns edges (29.9 uW). The law
+the core's own ring frequency with 1 ns edges (about 30 uW). The law
 measurement and its three attempts are in doc/law.rst, and the common-mode
 sensitivity of 1.08 counts per mV is an open finding in
 doc/design_review.rst.
