@@ -1,7 +1,9 @@
 Benches: settling from the DC point
 ===================================
 
-Every trim step and curve began from the DC operating point, where the
+The figures below come from standalone schematic probe decks at tt and
+from signoff sim vco_curve at tt. Every trim step and curve began from the
+DC operating point, where the
 ring's nodes sit at their metastable level. After the ring started, cm_sense
 took several microseconds to reach its running value, and the frequency
 rose by about 150 kHz between 1 and 4 us. The first curve point read 60 kHz

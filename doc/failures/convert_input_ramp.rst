@@ -7,7 +7,8 @@ ramps linearly from one capture to the next, so every window sees a ramp
 towards the following window's level instead of a constant input. At tt
 the zero window read magnitude 27 (it averaged a ramp from 0 to +0.3 V),
 and the +0.3 V window read sign 1, because at mid-window the input had
-already crossed zero on its way to -0.45 V. The comparator alone, clocked
+already crossed zero on its way to -0.45 V (schematic, signoff sim convert
+at tt, revision 7c219be, and the .ci/run of 9bc5adc). The comparator alone, clocked
 and driven as in the bench but with the levels held, decides 0 at +0.3 V
 and 1 at -0.45 V.
 

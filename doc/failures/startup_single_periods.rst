@@ -8,4 +8,5 @@ time points up to 0.4 ns apart. The clock never looked settled.
 
 Each reading is now the mean of ten periods, where the edge error is about
 0.1% of the reading. At tt the clock then settles 19.2 us after the start
+(schematic, signoff sim startup at tt, reprocessed)
 of the supply ramp.

@@ -20,4 +20,5 @@ Fix
   The gates of every leg stay on vbl or vbf, and the transmission gate sits
   in the leg's drain between the leg and top. A switched-off leg's drain
   floats up to vdd and the leg carries no current. cm_step at tt then gave
-  14.3% overshoot and 1.1 us settling.
+  14.3% overshoot and 1.1 us settling (schematic, signoff sim cm_step at
+tt).
