@@ -380,10 +380,12 @@ def convert_stimulus(vdd):
     """Reset, sample and the stepped input, one level for each window."""
     captures = [FIRST_SAMPLE_S + index * WINDOW_S for index in range(len(CONVERT_WINDOWS) + 1)]
     plus, minus = [f"0 {{vdd/2}}"], [f"0 {{vdd/2}}"]
+    previous = 0.0
     for (kind, vdiff), begin in zip(CONVERT_WINDOWS, captures):
         for source, sign in ((plus, 1), (minus, -1)):
-            source.append(f"{begin:.6g} {{vdd/2 + {sign * vdiff / 2:.4g}}}")
+            source.append(f"{begin:.6g} {{vdd/2 + {sign * previous / 2:.4g}}}")
             source.append(f"{begin + 1e-9:.6g} {{vdd/2 + {sign * vdiff / 2:.4g}}}")
+        previous = vdiff
     inputs = (f"vsourcep sourcep 0 pwl({' '.join(plus)})\n"
               f"vsourcen sourcen 0 pwl({' '.join(minus)})")
     half = WINDOW_S / 2
