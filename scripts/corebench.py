@@ -31,7 +31,6 @@ WINDOW_S = 62.5e-6
 CODE_HZ = 1.0 / WINDOW_S
 TRIM_LIMIT_HZ = 32e3
 
-SETTLE_S = 2e-6
 SHORT_MEASURE_S = 1e-6
 FULL_MEASURE_S = 5e-6
 MAX_STEP = "0.4n"
@@ -106,64 +105,99 @@ def static_inputs():
 # ---------------------------------------------------------------------------
 # Trim search in ngspice's control language
 # ---------------------------------------------------------------------------
-def measure_block(label, settle, window, vdd):
-    """Run one transient at the present codes and echo its frequency and common-mode error.
+def timed_frequency(label, begin, end, vdd):
+    """Echo the frequency and common-mode error over whole periods between two times.
 
     Ten periods give a first estimate, and the frequency is then timed over as
     many whole periods as the window holds, so any ring frequency fits.
     """
-    stop = settle + window
     level = f"{vdd / 2:.4g}"
-    return f"""  reset
-  tran {MAX_STEP} {stop:.4g}
-  meas tran tfirst when v(ring_clk)={level} rise=1 td={settle:.4g}
-  meas tran ttenth when v(ring_clk)={level} rise=11 td={settle:.4g}
-  let periods = floor(({stop:.4g} - tfirst) * 10 / (ttenth - tfirst)) - 1
+    return f"""  meas tran tfirst when v(ring_clk)={level} rise=1 td={begin:.6g}
+  meas tran ttenth when v(ring_clk)={level} rise=11 td={begin:.6g}
+  let periods = floor(({end:.6g} - tfirst) * 10 / (ttenth - tfirst)) - 1
   let lastedge = periods + 1
   set lastedge = "$&lastedge"
-  meas tran tlast when v(ring_clk)={level} rise=$lastedge td={settle:.4g}
-  meas tran cmsense avg v(xcore.cm_sense) from={settle:.4g} to={stop:.4g}
-  meas tran cmref avg v(xcore.xcm.vcm_ref) from={settle:.4g} to={stop:.4g}
+  meas tran tlast when v(ring_clk)={level} rise=$lastedge td={begin:.6g}
+  meas tran cmsense avg v(xcore.cm_sense) from={begin:.6g} to={end:.6g}
+  meas tran cmref avg v(xcore.xcm.vcm_ref) from={begin:.6g} to={end:.6g}
   let freq = periods/(tlast-tfirst)
   let cmerror = (cmsense-cmref)*1000
   echo "{label} $&freq $&cmerror"
 """
 
 
-def trim_control(settle, window, vdd):
-    """Coarse bits from the MSB with fine at 0, then the fine count, then the nearer of it and the next."""
+# One transient runs the whole search. The start-up tail after the initial
+# conditions is waited out once, and each code step then waits its own
+# settling, so every measurement is taken on the running ring.
+TAIL_S = 8e-6
+STEP_SETTLE_S = 1.5e-6
+SEARCH_STEPS = 12
+
+
+def search_times(window, final_window):
+    """Begin and end of the measurement of each step, in search order."""
+    times, now = [], 0.0
+    for index in range(SEARCH_STEPS):
+        begin = now + (TAIL_S if index == 0 else STEP_SETTLE_S)
+        now = begin + (final_window if index >= SEARCH_STEPS - 2 else window)
+        times.append((begin, now))
+    return times
+
+
+def code_pins(coarse, fine, vdd):
+    """Control lines that drive the trim pins from two control-language expressions."""
+    lines = [f"  let level = {vdd:.4g}*(floor(({coarse})/{2 ** bit}) - 2*floor(({coarse})/{2 ** (bit + 1)}))\n"
+             f"  alter vcoarse{bit} dc = $&level\n" for bit in range(5)]
+    lines.append(f"  foreach pin {' '.join(str(pin) for pin in range(32))}\n"
+                 f"    let level = {vdd:.4g}*(({fine}) gt $pin)\n"
+                 f"    alter vfine$pin dc = $&level\n"
+                 f"  end\n")
+    return "".join(lines)
+
+
+def search_control(window, final_window, stop, vdd):
+    """Coarse bits from the MSB with fine at 0, then the fine count, then the nearer of it and the next.
+
+    The testbench must start at coarse 16 and fine 0, the first trial. The
+    search leaves the chosen code on the pins at the end of its last step,
+    and the caller resumes the transient from there when stop lies beyond it.
+    A stop of 0 ends the transient with the search.
+    """
+    times = search_times(window, final_window)
+    choice = times[-1][1]
+    stop = max(stop, choice)
+    stops = [end for _, end in times if end < choice] + ([choice] if stop > choice else [])
     target = f"{TARGET_HZ:.6g}"
-    step = measure_block("step coarse $trial fine 0", settle, window, vdd)
-    fine_step = measure_block("step coarse $coarse fine $trial", settle, window, vdd)
-    return f"""
-set coarse = 0
-foreach bit 16 8 4 2 1
-  let trial = $coarse + $bit
-  set trial = "$&trial"
-  alterparam ncoarse = $trial
-  alterparam nfine = 0
-{step}  let keep = freq <= {target}
-  if keep
-    set coarse = $trial
-  end
-end
-alterparam ncoarse = $coarse
-set fine = 0
-foreach bit 16 8 4 2 1
-  let trial = $fine + $bit
-  set trial = "$&trial"
-  alterparam nfine = $trial
-{fine_step}  let keep = freq <= {target}
-  if keep
-    set fine = $trial
-  end
-end
-foreach offset 0 1
-  let trial = $fine + $offset
-  set trial = "$&trial"
-  alterparam nfine = $trial
-{measure_block("final coarse $coarse fine $trial", settle, window, vdd)}end
-"""
+    lines = [f"stop when time = {end:.6g}\n" for end in stops]
+    lines.append(f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}\n")
+    lines.append("let coarse = 0\nlet fine = 0\n")
+    steps = iter(times)
+
+    for index, bit in enumerate((16, 8, 4, 2, 1)):
+        begin, end = next(steps)
+        lines.append(f"let trial = coarse + {bit}\n")
+        if index:
+            lines.append(code_pins("trial", "0", vdd) + "resume\n")
+        lines.append(timed_frequency("step coarse $&trial fine 0", begin, end, vdd))
+        lines.append(f"if freq le {target}\n  let coarse = trial\nend\n")
+
+    for bit in (16, 8, 4, 2, 1):
+        begin, end = next(steps)
+        lines.append(f"let trial = fine + {bit}\n")
+        lines.append(code_pins("coarse", "trial", vdd) + "resume\n")
+        lines.append(timed_frequency("step coarse $&coarse fine $&trial", begin, end, vdd))
+        lines.append(f"if freq le {target}\n  let fine = trial\nend\n")
+
+    for offset, name in ((0, "lower"), (1, "upper")):
+        begin, end = next(steps)
+        lines.append(f"let trial = fine + {offset}\n")
+        lines.append(code_pins("coarse", "trial", vdd) + "resume\n")
+        lines.append(timed_frequency("final coarse $&coarse fine $&trial", begin, end, vdd))
+        lines.append(f"let {name} = abs(freq - {target})\n")
+
+    lines.append("let trial = fine + (lower gt upper)\n")
+    lines.append(code_pins("coarse", "trial", vdd))
+    return "".join(lines), choice
 
 
 def parse_steps(log):
@@ -213,13 +247,26 @@ def deck(env, title, body, control, header=None):
             f".control\nset num_threads=1\noption nopage\n{control}\n.endc\n.end\n")
 
 
+SEARCH_START = {"coarse": 16, "fine": 0}
+SEARCH_SAVE = "save v(ring_clk) v(xcore.cm_sense) v(xcore.xcm.vcm_ref)"
+
+
 def run_trim(env, window, temp=None):
     header = header_at(env, temp) if temp is not None else None
-    body = testbench(static_inputs())
-    text = deck(env, "trim search", body, trim_control(SETTLE_S, window, env["vdd"]), header)
+    body = testbench(static_inputs(), **SEARCH_START)
+    search, _ = search_control(window, FULL_MEASURE_S, 0.0, env["vdd"])
+    text = deck(env, "trim search", body, f"{SEARCH_SAVE}\n{search}", header)
     rows = parse_steps(run_ngspice(env["dir"], "trim_search", text))
     coarse, fine, freq = choose_trim(rows)
     return coarse, fine, freq, rows
+
+
+def frequency_of(output, label):
+    """The one frequency that a run echoed under a label."""
+    rows = parse_steps(output)
+    if len(rows) != 1:
+        raise BenchError(f"the {label} run echoed {len(rows)} frequencies, not 1")
+    return rows[0][3]
 
 
 def print_figure(name, value):
@@ -247,12 +294,10 @@ def bench_trim_drift(env):
     coarse, fine, freq27, rows = run_trim(env, SHORT_MEASURE_S, temp=27)
     print_trim(coarse, fine, freq27, rows)
     body = testbench(static_inputs(), coarse=coarse, fine=fine)
-    control = measure_block("final coarse 0 fine 0", SETTLE_S, FULL_MEASURE_S, env["vdd"])
-    text = deck(env, "drift at the trimmed code", body, control.replace("  reset\n", ""))
-    rows = parse_steps(run_ngspice(env["dir"], "drift", text))
-    if len(rows) != 1:
-        raise BenchError("the drift run gave no frequency")
-    freq = rows[0][3]
+    stop = TAIL_S + FULL_MEASURE_S
+    control = (f"{SEARCH_SAVE}\ntran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}\n"
+               + timed_frequency(f"final coarse {coarse} fine {fine}", TAIL_S, stop, env["vdd"]))
+    freq = frequency_of(run_ngspice(env["dir"], "drift", deck(env, "drift at the trimmed code", body, control)), "drift")
     print_figure("count_27c", freq27 * WINDOW_S)
     print_figure("count_at_temp", freq * WINDOW_S)
     print_figure("count_drift", (freq - freq27) * WINDOW_S)
@@ -314,18 +359,20 @@ def zero_code_width(curve):
 
 
 def bench_vco_curve(env):
-    coarse, fine, freq, rows = run_trim(env, SHORT_MEASURE_S)
-    print_trim(coarse, fine, freq, rows)
-    sources, windows, stop = staircase(CURVE_POINTS, CM_POINTS, SETTLE_S)
-    body = testbench(sources, coarse=coarse, fine=fine)
+    start = search_times(SHORT_MEASURE_S, FULL_MEASURE_S)[-1][1] + STEP_SETTLE_S
+    sources, windows, stop = staircase(CURVE_POINTS, CM_POINTS, start)
+    search, _ = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"])
+    body = testbench(sources, **SEARCH_START)
     wave = env["dir"] / "curve.txt"
-    control = (f"save v(ring_clk) v(xcore.top) v(xcore.bot) v(xcore.n1)\n"
-               f"tran {MAX_STEP} {stop:.6g}\n"
-               f"meas tran top_v avg v(xcore.top) from={SETTLE_S:.4g} to={stop:.6g}\n"
-               f"meas tran bot_v avg v(xcore.bot) from={SETTLE_S:.4g} to={stop:.6g}\n"
-               f"meas tran low_v min v(xcore.n1) from={SETTLE_S:.4g} to={SETTLE_S + CURVE_WINDOW_S:.6g}\n"
+    control = (f"{SEARCH_SAVE} v(xcore.top) v(xcore.bot) v(xcore.n1)\n"
+               f"{search}resume\n"
+               f"meas tran top_v avg v(xcore.top) from={start:.6g} to={stop:.6g}\n"
+               f"meas tran bot_v avg v(xcore.bot) from={start:.6g} to={stop:.6g}\n"
+               f"meas tran low_v min v(xcore.n1) from={start:.6g} to={start + CURVE_WINDOW_S:.6g}\n"
                f"wrdata {wave} v(ring_clk)\n")
     output = run_ngspice(env["dir"], "curve", deck(env, "frequency curve", body, control))
+    rows = parse_steps(output)
+    print_trim(*choose_trim(rows), rows)
     time, values = measure.read_wrdata(wave, 1)
     clock = values[0]
     curve, cm_shift = {}, {}
@@ -362,8 +409,11 @@ def bench_vco_curve(env):
 # ---------------------------------------------------------------------------
 # Conversion with the logic acting
 # ---------------------------------------------------------------------------
-FIRST_SAMPLE_S = 5e-6
-RESET_RELEASE_S = 1e-6
+# The search runs inside the conversion deck with the logic held in reset,
+# so the chosen code is timed with the bridges in place.
+CHOICE_S = search_times(SHORT_MEASURE_S, FULL_MEASURE_S)[-1][1]
+RESET_RELEASE_S = CHOICE_S + 1e-6
+FIRST_SAMPLE_S = CHOICE_S + 2.5e-6
 READ_DELAY_S = 0.5e-6
 # Known answers: the window after the first capture, then one window each
 CONVERT_WINDOWS = [("zero", 0.0), ("positive", 0.3), ("full_negative", -0.45)]
@@ -435,23 +485,27 @@ def read_outputs(output, label):
 def bench_convert(env):
     if not COSIM_IMAGE.exists():
         raise BenchError(f"{COSIM_IMAGE} is missing: run make logic-cosim")
-    coarse, fine, freq, rows = run_trim(env, SHORT_MEASURE_S)
-    print_trim(coarse, fine, freq, rows)
     inputs, controls, captures = convert_stimulus(env["vdd"])
-    body = testbench(inputs, controls, coarse=coarse, fine=fine)
+    body = testbench(inputs, controls, **SEARCH_START)
     body += cosim_logic(env["vdd"])
     stop = captures[-1] + READ_DELAY_S + 0.1e-6
+    search, _ = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"])
     reads = [("first", captures[0] + READ_DELAY_S), ("before", captures[1] - 0.2e-6)]
     reads += [(f"window{index}", capture + READ_DELAY_S) for index, capture in enumerate(captures[1:])]
     measures = "\n".join(f"meas tran {label}_{name} find v({name}) at={at:.6g}"
                          for label, at in reads for name in OUTPUT_BITS)
     wave = env["dir"] / "convert_clock.txt"
-    control = (f"save v(ring_clk) {' '.join(OUTPUT_BITS)}\n"
-               f"option interp\n"
-               f"tran 1n {stop:.6g} 0 {MAX_STEP}\n"
+    # XSPICE cuts trtol from 7 to 1 for the whole circuit when any A device is
+    # present, which doubles the time points and sets the ring's time step
+    # apart from the other decks'. xtrtol keeps their control.
+    control = (f"set xtrtol=7\n"
+               f"{SEARCH_SAVE} {' '.join(OUTPUT_BITS)}\n"
+               f"{search}resume\n"
                f"{measures}\n"
                f"wrdata {wave} v(ring_clk)\n")
     output = run_ngspice(env["dir"], "convert", deck(env, "conversion", body, control))
+    rows = parse_steps(output)
+    print_trim(*choose_trim(rows), rows)
     time, values = measure.read_wrdata(wave, 1)
     clock = values[0]
     edges = measure.crossings(time, clock, env["vdd"] / 2, "rise")

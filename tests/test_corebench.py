@@ -1,6 +1,7 @@
 # ===========================================================================
 # test_corebench.py  Trim choice and curve arithmetic of the benches
 # ===========================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -94,3 +95,35 @@ def test_staircase_windows_follow_the_points():
     assert windows[2][2] == pytest.approx(2e-6 + 2 * hold + corebench.CURVE_SETTLE_S)
     assert stop == pytest.approx(2e-6 + 4 * hold)
     assert "vsourcep" in sources and "vsourcen" in sources
+
+
+# ---------------------------------------------------------------------------
+# Conversion stimulus
+# ---------------------------------------------------------------------------
+def pwl_points(line, vdd):
+    """Time and value pairs of a PWL source whose levels are written as {vdd/2 + x}."""
+    pairs = re.findall(r"(\S+) \{vdd/2(?: \+ (\S+))?\}", line.split("pwl(", 1)[1])
+    return [(float(when), vdd / 2 + float(offset or 0)) for when, offset in pairs]
+
+
+def pwl_level(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_each_window_holds_its_input_until_the_next_capture():
+    inputs, _, captures = corebench.convert_stimulus(1.8)
+    plus, minus = (pwl_points(line, 1.8) for line in inputs.splitlines())
+    for (_, vdiff), begin, end in zip(corebench.CONVERT_WINDOWS, captures, captures[1:]):
+        for time in (begin + 2e-9, (begin + end) / 2, end - 1e-9):
+            difference = pwl_level(plus, time) - pwl_level(minus, time)
+            assert difference == pytest.approx(vdiff, abs=1e-6)
+
+
+def test_windows_start_after_the_final_codes_are_chosen():
+    _, controls, captures = corebench.convert_stimulus(1.8)
+    assert corebench.RESET_RELEASE_S > corebench.CHOICE_S
+    assert captures[0] > corebench.RESET_RELEASE_S
+    assert all(b - a == pytest.approx(corebench.WINDOW_S) for a, b in zip(captures, captures[1:]))
