@@ -1,15 +1,20 @@
-======================
+==============
 Bench CPU time
-======================
+==============
 
 The core of about 400 devices costs about 7 s of CPU per simulated
 microsecond at the 0.4 ns maximum step (make ring-step shows that halving
 the step from 0.4 ns moves the frequency by 0.018%, and from 0.2 ns by
-0.005%). With the logic in the loop through d_cosim the cost is about
-17.5 s per microsecond, because every ring_clk edge is an XSPICE event that
-cuts the analog step. The table below gives each bench's CPU time per run
-beside the architecture's budget, estimated from the wall time of one run
-on a free core in today's signoff sim runs.
+0.005%). The conversion deck costs about the same per microsecond since it
+sets xtrtol to 7. Before that, ngspice cut trtol to 1 for the whole circuit
+because of the XSPICE bridges, which doubled the time points
+(convert_xspice_trtol.rst).
+
+The table below gives each bench's CPU time per run beside the
+architecture's budget. The measured column is the cpu_s figure that the
+command benches print, from signoff sim at tt on this revision's benches,
+with six to eight runs sharing the machine's eight cores. The deck benches
+were not measured again, and their figures are the first build's estimates.
 
 .. list-table:: CPU time per run
    :header-rows: 1
@@ -19,40 +24,40 @@ on a free core in today's signoff sim runs.
      - Budget
      - Measured
    * - vco_curve
-     - 39 us trim, 45 us curve
-     - 6 min
-     - about 10 min
+     - 44.5 us search, 45 us curve, one transient
+     - 10 min
+     - 648 s
    * - trim
-     - 91 us
-     - 8 min
-     - about 11 min
-   * - trim_drift
-     - 39 us trim, 7 us at temperature
+     - 87 us search with 5 us steps
      - 9 min
-     - about 6 min
-   * - comparator (one sample)
-     - short
-     - 10 s
-     - about 2 s
+     - 566 s
+   * - trim_drift (each temperature)
+     - 44.5 us search, 13 us at temperature
+     - 4 min
+     - 413 s
+   * - convert
+     - 44.5 us search and 190 us of windows, one transient with the logic
+     - 45 min
+     - 1766 s, against 3172 s for the first build's bench run beside it
    * - power
      - 3 us core, 0.2 us logic on cells
      - 3 min
-     - about 4 min
-   * - convert
-     - 39 us trim, 193 us with the logic
-     - 22 min
-     - about 50 min
+     - about 4 min (first build)
+   * - comparator (one sample)
+     - short
+     - 10 s
+     - about 2 s (first build)
    * - cm_step
      - 7.5 us
      - 1 min
-     - about 2.5 min
+     - about 2.5 min (first build)
    * - startup
      - 40 us
-     - 5 min
-     - about 5 min
+     - 4 min
+     - about 5 min (first build)
 
-convert is the longest run and sets the CI time. The CI run of this
-revision took longer than the 60 minutes that the issue allows, because the
-three convert runs alone need about 50 minutes each. Cutting it is open:
-the trim inside convert can drop to a settled 0.5 us window, and the
-event cost of the bridge is the larger item.
+signoff starts the function rows first, so the three convert runs set the
+floor of the wall time at about 30 minutes. The sum of all runs, with the
+ten trim samples and the planted fault's three cm_step runs, is about
+330 CPU minutes, about 41 minutes on eight cores. .ci/run prints the wall
+time of each CI run.

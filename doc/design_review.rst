@@ -104,6 +104,21 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - major
      - The ring's common mode is held at 0.86 of the inputs' common mode (0.775 V), which raises the law to 3.8% at 0.4 V and 4.7% at 0.45 V. The ring still follows the inputs' common mode, with a gain of 0.86.
      - make ring-law, vco_curve (excursion_mhz, cm_counts_per_mv), convert
+   * - R19
+     - Every trim step restarted the core and timed the ring 2 us later, while the ring still ran about 30 kHz above its running frequency.
+     - major
+     - One transient per search, with the code pins stepped in place by stop, alter and resume. The start tail is waited out once (8 us), each step waits 1.5 us and the first fine step 4 us. The slow node is vbl in trim_source (core_start_tail.rst), whose circuit fix is not applied yet.
+     - trim, vco_curve, trim_drift and convert, whose run logs hold the code and frequency of every step
+   * - R22
+     - convert cost about 13 s of CPU per simulated microsecond against 6.5 s without the logic, and CI ran over 60 minutes.
+     - major
+     - The cost was ngspice cutting trtol to 1 for the whole circuit when an XSPICE device is present, not the events (convert_xspice_trtol.rst). The conversion deck sets xtrtol to 7, and the function rows start first.
+     - .ci/run prints its wall time, doc/cpu_time.rst
+   * - R31
+     - convert took its code from a separate trim deck, whose frequency differed from the conversion deck's by more than the zero answer allows.
+     - major
+     - The search runs inside the conversion deck with the logic held in reset, and the windows follow it in the same transient.
+     - convert (the zero window and the search's steps in its log)
    * - C1
      - Reset released while sample is high makes the synchronizer's first 0 to 1 look like a rising edge, so a partial window becomes valid and reads a false full-scale code.
      - major

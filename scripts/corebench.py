@@ -109,12 +109,14 @@ def timed_frequency(label, begin, end, vdd):
     """Echo the frequency and common-mode error over whole periods between two times.
 
     Ten periods give a first estimate, and the frequency is then timed over as
-    many whole periods as the window holds, so any ring frequency fits.
+    many whole periods as 98% of the window holds, so any ring frequency fits
+    and a ring still slowing by up to 2% inside the window does not run the
+    last edge past the end of the data.
     """
     level = f"{vdd / 2:.4g}"
     return f"""  meas tran tfirst when v(ring_clk)={level} rise=1 td={begin:.6g}
   meas tran ttenth when v(ring_clk)={level} rise=11 td={begin:.6g}
-  let periods = floor(({end:.6g} - tfirst) * 10 / (ttenth - tfirst)) - 1
+  let periods = floor(({end:.6g} - tfirst) * 9.8 / (ttenth - tfirst)) - 1
   let lastedge = periods + 1
   set lastedge = "$&lastedge"
   meas tran tlast when v(ring_clk)={level} rise=$lastedge td={begin:.6g}
@@ -129,16 +131,21 @@ def timed_frequency(label, begin, end, vdd):
 # One transient runs the whole search. The start-up tail after the initial
 # conditions is waited out once, and each code step then waits its own
 # settling, so every measurement is taken on the running ring.
+# The first fine step also carries the last coarse change, so it waits as
+# long as a coarse step takes to settle to 0.02%.
 TAIL_S = 8e-6
 STEP_SETTLE_S = 1.5e-6
+COARSE_SETTLE_S = 4e-6
 SEARCH_STEPS = 12
+FIRST_FINE_STEP = 5
 
 
 def search_times(window, final_window):
     """Begin and end of the measurement of each step, in search order."""
     times, now = [], 0.0
     for index in range(SEARCH_STEPS):
-        begin = now + (TAIL_S if index == 0 else STEP_SETTLE_S)
+        settle = {0: TAIL_S, FIRST_FINE_STEP: COARSE_SETTLE_S}.get(index, STEP_SETTLE_S)
+        begin = now + settle
         now = begin + (final_window if index >= SEARCH_STEPS - 2 else window)
         times.append((begin, now))
     return times

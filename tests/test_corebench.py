@@ -127,3 +127,27 @@ def test_windows_start_after_the_final_codes_are_chosen():
     assert corebench.RESET_RELEASE_S > corebench.CHOICE_S
     assert captures[0] > corebench.RESET_RELEASE_S
     assert all(b - a == pytest.approx(corebench.WINDOW_S) for a, b in zip(captures, captures[1:]))
+
+
+# ---------------------------------------------------------------------------
+# Search timing
+# ---------------------------------------------------------------------------
+def test_search_waits_the_tail_once_and_times_the_finals_in_full():
+    times = corebench.search_times(1e-6, 5e-6)
+    assert len(times) == corebench.SEARCH_STEPS
+    assert times[0] == pytest.approx((corebench.TAIL_S, corebench.TAIL_S + 1e-6))
+    assert all(end - begin == pytest.approx(5e-6) for begin, end in times[-2:])
+    assert all(end - begin == pytest.approx(1e-6) for begin, end in times[:-2])
+    settles = [later[0] - earlier[1] for earlier, later in zip(times, times[1:])]
+    assert settles[corebench.FIRST_FINE_STEP - 1] == pytest.approx(corebench.COARSE_SETTLE_S)
+    del settles[corebench.FIRST_FINE_STEP - 1]
+    assert settles == pytest.approx([corebench.STEP_SETTLE_S] * (corebench.SEARCH_STEPS - 2))
+
+
+def test_search_stops_at_every_step_and_runs_on_past_the_choice():
+    control, choice = corebench.search_control(1e-6, 5e-6, 300e-6, 1.8)
+    stops = [float(line.split("=")[1]) for line in control.splitlines() if line.startswith("stop when")]
+    assert stops == pytest.approx([end for _, end in corebench.search_times(1e-6, 5e-6)])
+    assert stops[-1] == pytest.approx(choice)
+    assert "tran 0.4n 0.0003 0 0.4n" in control
+    assert control.count("resume") == corebench.SEARCH_STEPS - 1

@@ -12,9 +12,11 @@ at tt, revision 7c219be, and the .ci/run of 9bc5adc). The comparator alone, cloc
 and driven as in the bench but with the levels held, decides 0 at +0.3 V
 and 1 at -0.45 V.
 
-The fix is to put the previous level at each capture and the new level
-1 ns later. It is not in this revision, because one convert run takes about
-50 CPU minutes and the fix could not be run before the sign-off. Note also
-that the ring at zero input ran about 40 kHz (2.5 counts) below its trimmed
-frequency 5 to 9 us after the start, so the zero window may still read
-about 2 to 3 once the stimulus is fixed.
+Each capture now holds the previous level and the new level follows 1 ns
+later, and tests/test_corebench.py checks that every window holds its
+input from one capture to the next. With that fix and the search moved
+into the conversion deck, convert at tt read counts 3200, 3127 and 3043
+(magnitudes 0, 73 and 127, signs 0, 0 and 1) and no code error (schematic,
+signoff sim at tt). With the fix alone and the old restarted search, the
+zero window read magnitude 2, the edge of its answer, because that search
+chose its code in the start-up tail (trim_search_start_tail.rst).

@@ -1,0 +1,39 @@
+Trim search: every step measured the start-up tail
+==================================================
+
+The first trim search restarted the core from its initial conditions at
+every step and timed the ring from 2 us after the restart. The ring is not
+steady that early. A standalone deck at tt (schematic, code coarse 17 and
+fine 6, both inputs at VDD/2, the benches' initial conditions) gave the
+ring_clk frequencies below over 2 us windows.
+
+.. list-table:: Ring frequency after the start, tt, schematic
+   :header-rows: 1
+
+   * - Window
+     - Frequency
+   * - 1 to 3 us
+     - 51.245 MHz
+   * - 3 to 5 us
+     - 51.185 MHz
+   * - 9 to 40 us
+     - 51.175 MHz, within 3 kHz
+
+The restarted search therefore read every code about 30 kHz high. At tt it
+chose fine 6 at 51.2074 MHz (+7.4 kHz), while the running ring at fine 6
+gave 51.1724 MHz over 9.5 to 14.5 us in the conversion deck (-27.6 kHz),
+so the zero window of the conversion would have read about two codes. cm_sense,
+top and bot were already steady to 0.1 mV from 3 us on, and the slow node
+is described in core_start_tail.rst.
+
+Each search is now one transient with the code pins stepped in place
+(ngspice's stop and resume with alter on the pin sources). The tail is
+waited out once, for 8 us, before the first step. Each later step waits
+1.5 us, which covers a fine step (settled within 1 us) and is enough for
+the coarse decisions, and the first fine step waits 4 us because it also
+carries the last coarse change, which settles to 0.02% in about 3 us. The
+timed frequency now uses 98% of each window, because a ring still slowing
+after a large coarse step ran its last edge past the end of the data and
+failed the measure in the first try of the 5 us search. At tt the new
+search chose coarse 17 and fine 7 at 51.198 MHz (vco_curve, schematic,
+signoff sim at tt on the revision that added the one-transient search).
