@@ -56,6 +56,11 @@ were not measured again, and their figures are the first build's estimates.
      - 4 min
      - about 5 min (first build)
 
+In the CI run of revision a30c719, with eight runs at a time, convert took
+1762, 1575 and 1815 s at tt, ss_cold and ff_hot, trim 560 to 621 s a run,
+vco_curve 614 to 663 s, trim_drift 400 s at each temperature and power
+220 s. That run took 2,282 s of wall time.
+
 signoff starts the function rows first, so the three convert runs set the
 floor of the wall time at about 30 minutes. The sum of all runs, with the
 ten trim samples and the planted fault's three cm_step runs, is about

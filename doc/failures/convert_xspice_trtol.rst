@@ -37,6 +37,8 @@ deck's ring frequency apart from that of the trim deck that chose its code.
 
 The conversion deck now sets the control variable xtrtol to 7, so it keeps
 the time step control of every other deck. A 20 us copy of the new deck
-then ran at 8 s per simulated microsecond on a shared machine. The trim
+then ran at 8 s per simulated microsecond on a shared machine, and the
+whole conversion at tt took 1762 s of CPU in the CI run of revision a30c719,
+against 3172 s for the first build's bench in a signoff sim run. The trim
 search also moved into the conversion deck, so the code and the windows
 share one time step control.

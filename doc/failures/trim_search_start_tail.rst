@@ -35,5 +35,6 @@ carries the last coarse change, which settles to 0.02% in about 3 us. The
 timed frequency now uses 98% of each window, because a ring still slowing
 after a large coarse step ran its last edge past the end of the data and
 failed the measure in the first try of the 5 us search. At tt the new
-search chose coarse 17 and fine 7 at 51.198 MHz (vco_curve, schematic,
-signoff sim at tt on the revision that added the one-transient search).
+search chose coarse 17 and fine 7 at 51.198 MHz (vco_curve, schematic, in
+the CI run of revision a30c719), and the trim bench's own 5 us search read
+-5.1 kHz there.

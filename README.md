@@ -33,31 +33,41 @@ steps.
 
 Every figure below comes from a transistor-level schematic simulation (no
 layout is drawn yet) in the run of `.ci/run` on a clean clone of revision
-9bc5adc, made on 2026-12-22, whose circuits are those of this revision.
-That run ended SIGNOFF FAIL only because the two function rows were not yet
-in signoff/pending. Rows marked open stand in signoff/pending.
+a30c719, made on 2026-12-23, which ended SIGNOFF OPEN with 64 unit tests
+passed in 2,282 s of wall time. Later revisions changed only documents.
+Rows marked open stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Excursion, 0 to 0.4 V at 1.8 V (MHz) | at least 2.1 | 2.023 | 1.611 | 2.259 | open, law too weak |
-| Zero-code over full-scale width | at least 16 at tt | 19.4 | 21.0 | 19.7 | met |
-| Trimmed zero-input error, 1.8 V, 27 C (kHz) | within 32 | +11.9 | -9.9 | +10.6 | met |
-| Trimmed error, 10 mismatch samples at tt (kHz) | within 32 | -9.1 to +11.1 | | | met |
-| Trimmed count drift, 0 and 70 C (counts) | within 20, stretch | -32.2, +19.1 | | | stretch, missed |
+| Code errors in the conversion | 0 | 0 | 1 | 0 | met at tt, open at ss_cold |
+| Excursion, 0 to 0.4 V at 1.8 V (MHz) | at least 2.1 | 2.016 | 1.603 | 2.236 | open, law too weak |
+| Zero-code over full-scale width | at least 16 at tt | 19.5 | 19.5 | 19.7 | met |
+| Trimmed zero-input error, 1.8 V, 27 C (kHz) | within 32 | -5.1 | +4.5 | +11.7 | met |
+| Trimmed error, 10 mismatch samples at tt (kHz) | within 32 | -11.0 to +9.9 | | | met |
+| Trimmed count drift, 0 and 70 C (counts) | within 20, stretch | -30.4, +19.7 | | | stretch, missed |
 | Comparator offset, 3 sigma of 20 samples (mV) | within 25 | 5.5 | | | met |
 | Supply power at zero input (uW) | at most 200 | 130.1 | | | met |
-| Code errors in the conversion | 0 | 2 | 2 | 2 | open, bench stimulus fault |
 | Common-mode step overshoot (%) | at most 20 | 12.4 | 3.9 | 19.3 | met |
 | Bias start-up (us) | at most 50 | 8.9 | 9.1 | 8.8 | met |
 | Clock start-up (us) | at most 50 | 19.6 | 20.7 | 16.6 | met |
 | Model rows, logic bench, flow | | | | | open, not built |
 
+At tt the conversion read counts 3200, 3127 and 3043 for 0, +0.3 and
+-0.45 V (magnitudes 0, 73 and 127). At ss_cold (1.62 V, 0 C) the trim ends
+at coarse 31 and fine 32 below the target, so the zero window reads 127.
+At ff_hot (1.98 V, 70 C) the trim ends at coarse 0 and fine 0 about
+13 counts above the target, which the zero answer allows, because a count
+above the target reads magnitude 0. The trims at 1.8 V and 27 C landed on
+coarse 17 (tt), 28 (ss) and 5 (ff), and the ten mismatch samples on coarse
+7 to 29, which leaves too little range for the corners (architecture
+finding R28, for the next revision). vco_curve read -1.10, -0.98 and -1.12
+counts per mV of input common mode at the three corners.
+
 The power figure is the core at the nominal trim code (about 100 uW) plus the
 synthesized logic on kit standard cells, simulated apart and clocked at
 the core's own ring frequency with 1 ns edges (about 30 uW). The law
 measurement and its three attempts are in doc/law.rst, and the common-mode
-sensitivity of 1.08 counts per mV is an open finding in
-doc/design_review.rst.
+sensitivity is an open finding in doc/design_review.rst.
 
 ## 3. Use
 
