@@ -12,9 +12,9 @@ because of the XSPICE bridges, which doubled the time points
 
 The table below gives each bench's CPU time per run beside the
 architecture's budget. The measured column is the cpu_s figure that the
-command benches print, from signoff sim at tt on this revision's benches,
-with six to eight runs sharing the machine's eight cores. The deck benches
-were not measured again, and their figures are the first build's estimates.
+command benches print, from the CI run of revision a30c719, with eight runs
+sharing the machine's eight cores. The deck benches print no CPU time and
+were not timed again, so their figures are the first build's estimates.
 
 .. list-table:: CPU time per run
    :header-rows: 1
@@ -26,23 +26,23 @@ were not measured again, and their figures are the first build's estimates.
    * - vco_curve
      - 44.5 us search, 45 us curve, one transient
      - 10 min
-     - 648 s
+     - 614 to 663 s
    * - trim
      - 87 us search with 5 us steps
      - 9 min
-     - 566 s
+     - 560 to 621 s
    * - trim_drift (each temperature)
      - 44.5 us search, 13 us at temperature
      - 4 min
-     - 413 s
+     - 400 s
    * - convert
      - 44.5 us search and 190 us of windows, one transient with the logic
      - 45 min
-     - 1766 s, against 3172 s for the first build's bench run beside it
+     - 1575 to 1815 s, against 3172 s for the first build's bench at tt in a signoff sim run
    * - power
      - 3 us core, 0.2 us logic on cells
      - 3 min
-     - about 4 min (first build)
+     - 220 s
    * - comparator (one sample)
      - short
      - 10 s
@@ -56,13 +56,8 @@ were not measured again, and their figures are the first build's estimates.
      - 4 min
      - about 5 min (first build)
 
-In the CI run of revision a30c719, with eight runs at a time, convert took
-1762, 1575 and 1815 s at tt, ss_cold and ff_hot, trim 560 to 621 s a run,
-vco_curve 614 to 663 s, trim_drift 400 s at each temperature and power
-220 s. That run took 2,282 s of wall time.
-
 signoff starts the function rows first, so the three convert runs set the
 floor of the wall time at about 30 minutes. The sum of all runs, with the
 ten trim samples and the planted fault's three cm_step runs, is about
-330 CPU minutes, about 41 minutes on eight cores. .ci/run prints the wall
-time of each CI run.
+330 CPU minutes, about 41 minutes on eight cores. The CI run of a30c719
+took 2,282 s of wall time, which .ci/run prints.

@@ -204,7 +204,11 @@ def search_control(window, final_window, stop, vdd):
 
     lines.append("let trial = fine + (lower gt upper)\n")
     lines.append(code_pins("coarse", "trial", vdd))
-    return "".join(lines), choice
+    return "".join(lines)
+
+
+# end of the short search that vco_curve and convert run before their records
+SHORT_SEARCH_END_S = search_times(SHORT_MEASURE_S, FULL_MEASURE_S)[-1][1]
 
 
 def parse_steps(log):
@@ -261,7 +265,7 @@ SEARCH_SAVE = "save v(ring_clk) v(xcore.cm_sense) v(xcore.xcm.vcm_ref)"
 def run_trim(env, window, temp=None):
     header = header_at(env, temp) if temp is not None else None
     body = testbench(static_inputs(), **SEARCH_START)
-    search, _ = search_control(window, FULL_MEASURE_S, 0.0, env["vdd"])
+    search = search_control(window, FULL_MEASURE_S, 0.0, env["vdd"])
     text = deck(env, "trim search", body, f"{SEARCH_SAVE}\n{search}", header)
     rows = parse_steps(run_ngspice(env["dir"], "trim_search", text))
     coarse, fine, freq = choose_trim(rows)
@@ -366,9 +370,9 @@ def zero_code_width(curve):
 
 
 def bench_vco_curve(env):
-    start = search_times(SHORT_MEASURE_S, FULL_MEASURE_S)[-1][1] + STEP_SETTLE_S
+    start = SHORT_SEARCH_END_S + STEP_SETTLE_S
     sources, windows, stop = staircase(CURVE_POINTS, CM_POINTS, start)
-    search, _ = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"])
+    search = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"])
     body = testbench(sources, **SEARCH_START)
     wave = env["dir"] / "curve.txt"
     control = (f"{SEARCH_SAVE} v(xcore.top) v(xcore.bot) v(xcore.n1)\n"
@@ -418,9 +422,8 @@ def bench_vco_curve(env):
 # ---------------------------------------------------------------------------
 # The search runs inside the conversion deck with the logic held in reset,
 # so the chosen code is timed with the bridges in place.
-CHOICE_S = search_times(SHORT_MEASURE_S, FULL_MEASURE_S)[-1][1]
-RESET_RELEASE_S = CHOICE_S + 1e-6
-FIRST_SAMPLE_S = CHOICE_S + 2.5e-6
+RESET_RELEASE_S = SHORT_SEARCH_END_S + 1e-6
+FIRST_SAMPLE_S = SHORT_SEARCH_END_S + 2.5e-6
 READ_DELAY_S = 0.5e-6
 # Known answers: the window after the first capture, then one window each
 CONVERT_WINDOWS = [("zero", 0.0), ("positive", 0.3), ("full_negative", -0.45)]
@@ -496,7 +499,7 @@ def bench_convert(env):
     body = testbench(inputs, controls, **SEARCH_START)
     body += cosim_logic(env["vdd"])
     stop = captures[-1] + READ_DELAY_S + 0.1e-6
-    search, _ = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"])
+    search = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"])
     reads = [("first", captures[0] + READ_DELAY_S), ("before", captures[1] - 0.2e-6)]
     reads += [(f"window{index}", capture + READ_DELAY_S) for index, capture in enumerate(captures[1:])]
     measures = "\n".join(f"meas tran {label}_{name} find v({name}) at={at:.6g}"

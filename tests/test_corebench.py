@@ -124,7 +124,7 @@ def test_each_window_holds_its_input_until_the_next_capture():
 
 def test_windows_start_after_the_final_codes_are_chosen():
     _, controls, captures = corebench.convert_stimulus(1.8)
-    assert corebench.RESET_RELEASE_S > corebench.CHOICE_S
+    assert corebench.RESET_RELEASE_S > corebench.SHORT_SEARCH_END_S
     assert captures[0] > corebench.RESET_RELEASE_S
     assert all(b - a == pytest.approx(corebench.WINDOW_S) for a, b in zip(captures, captures[1:]))
 
@@ -145,9 +145,9 @@ def test_search_waits_the_tail_once_and_times_the_finals_in_full():
 
 
 def test_search_stops_at_every_step_and_runs_on_past_the_choice():
-    control, choice = corebench.search_control(1e-6, 5e-6, 300e-6, 1.8)
+    control = corebench.search_control(1e-6, 5e-6, 300e-6, 1.8)
     stops = [float(line.split("=")[1]) for line in control.splitlines() if line.startswith("stop when")]
     assert stops == pytest.approx([end for _, end in corebench.search_times(1e-6, 5e-6)])
-    assert stops[-1] == pytest.approx(choice)
+    assert stops[-1] == pytest.approx(corebench.SHORT_SEARCH_END_S)
     assert "tran 0.4n 0.0003 0 0.4n" in control
     assert control.count("resume") == corebench.SEARCH_STEPS - 1

@@ -12,7 +12,9 @@ other decks take 0.4 ns steps.
 
 The runs below were made on standalone copies of the first build's core
 deck at tt (schematic, 3 us from the initial conditions, 0.4 ns maximum
-step, several runs sharing the machine).
+step, several runs sharing the machine). These probe decks were run
+outside the project and are not committed, so their figures cannot be
+rerun from this repository.
 
 .. list-table:: Time points against the XSPICE devices present
    :header-rows: 1

@@ -68,7 +68,8 @@ on top, bot and cm_sense set to the running values (1.456 V, 0.145 V and
 25 uV from 0.15 us on (run for 20 us). These values depend on the corner and
 the code, so they would have to be set per corner.
 
-Only tt was run, and only the schematic. The reference change was not run on
+The probe decks of this note were run outside the project and are not
+committed. Only tt was run, and only the schematic. The reference change was not run on
 the full core, in the trim search or in any signoff sim, and no other
 corner, temperature or supply was run.
 

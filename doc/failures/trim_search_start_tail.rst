@@ -4,8 +4,10 @@ Trim search: every step measured the start-up tail
 The first trim search restarted the core from its initial conditions at
 every step and timed the ring from 2 us after the restart. The ring is not
 steady that early. A standalone deck at tt (schematic, code coarse 17 and
-fine 6, both inputs at VDD/2, the benches' initial conditions) gave the
-ring_clk frequencies below over 2 us windows.
+fine 6, both inputs at VDD/2, the benches' initial conditions, written by
+testbench() in scripts/corebench.py and run outside the project, so the
+deck is not committed) gave the ring_clk frequencies below over 2 us
+windows.
 
 .. list-table:: Ring frequency after the start, tt, schematic
    :header-rows: 1

@@ -63,6 +63,14 @@ coarse 17 (tt), 28 (ss) and 5 (ff), and the ten mismatch samples on coarse
 finding R28, for the next revision). vco_curve read -1.10, -0.98 and -1.12
 counts per mV of input common mode at the three corners.
 
+The ring's common mode departs from the specification's VDD/2. The loop
+holds it at 0.86 of the inputs' common mode (0.775 V at 1.8 V), because
+with the nodes averaging VDD/2 the low level cannot fall below about 0.25 V
+without taking the top source's headroom. The law at 0.4 V is then 2.5%,
+against 3.8% with the common mode at 0.775 V (make ring-law at tt,
+schematic, recorded in doc/law.rst). The ring still follows the inputs' common mode, with a gain
+of 0.86.
+
 The power figure is the core at the nominal trim code (about 100 uW) plus the
 synthesized logic on kit standard cells, simulated apart and clocked at
 the core's own ring frequency with 1 ns edges (about 30 uW). The law
