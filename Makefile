@@ -7,7 +7,7 @@ KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD      := build
 NGSPICE    := ngspice -b
 
-.PHONY: all build test check signoff varactor-cv ring-law ring-step clean
+.PHONY: all build test check signoff varactor-cv ring-law ring-step crossings trim-reach clean
 
 all: build
 
@@ -44,12 +44,21 @@ varactor-cv:
 	  grep -E '^(corner|columns|row)' $(BUILD)/law/varactor_cv_$$name.log; \
 	done
 
+# corner name, kit section, temperature, supply, top currents
+RING_CORNERS := tt:tt:27:1.8:26u ss_cold:ss:0:1.8:28u ss_low:ss:0:1.62:28u ff_hot:ff:70:1.8:24u
+
 ring-law:
 	@mkdir -p $(BUILD)/law
-	@sed -e "s#@LIB@#$(KIT_LIB)#" -e "s/@SECTION@/tt/" -e "s/@TEMP@/27/" -e "s#@ROOT@#$(CURDIR)#" \
-	     -e "s/@POINTS@/30u 32u/" -e "s/@BOTS@/0.16 0.25/" benches/blocks/ring_law.sp > $(BUILD)/law/ring_law.sp
-	@$(NGSPICE) $(BUILD)/law/ring_law.sp > $(BUILD)/law/ring_law.log 2>&1
-	@grep -E '^(columns|row)' $(BUILD)/law/ring_law.log
+	@for entry in $(RING_CORNERS); do \
+	  IFS=: read name section temp supply current <<< "$$entry"; \
+	  sed -e "s#@LIB@#$(KIT_LIB)#" -e "s/@SECTION@/$$section/" -e "s/@TEMP@/$$temp/" -e "s#@ROOT@#$(CURDIR)#" \
+	      -e "s/@VDD@/$$supply/" -e "s/@POINTS@/$$current/" -e "s/@BOTS@/0.10 0.12 0.14/" \
+	      benches/blocks/ring_law.sp > $(BUILD)/law/ring_law_$$name.sp; \
+	  $(NGSPICE) $(BUILD)/law/ring_law_$$name.sp > $(BUILD)/law/ring_law_$$name.log 2>&1 & \
+	done; wait
+	@for entry in $(RING_CORNERS); do \
+	  grep -E '^(corner|columns|row)' $(BUILD)/law/ring_law_$${entry%%:*}.log; \
+	done
 
 ring-step:
 	@mkdir -p $(BUILD)/law
@@ -57,6 +66,29 @@ ring-step:
 	     benches/blocks/ring_step.sp > $(BUILD)/law/ring_step.sp
 	@$(NGSPICE) $(BUILD)/law/ring_step.sp > $(BUILD)/law/ring_step.log 2>&1
 	@grep -E '^(columns|row)' $(BUILD)/law/ring_step.log
+
+# ---------------------------------------------------------------------------
+# Records outside CI
+# ---------------------------------------------------------------------------
+# Short benches at the crossings of the ranges, from a configuration with
+# no rows, and the trim codes of ten mismatch samples at the two extremes.
+CROSSING_BENCHES := startup cm_step trim
+REACH_CORNERS    := ss_cold ff_hot
+
+crossings: build
+	@mkdir -p $(BUILD)/records
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings/crossings.toml $$bench > $(BUILD)/records/crossing_$$bench.log 2>&1 & \
+	done; wait
+	@cat $(BUILD)/records/crossing_*.log
+
+trim-reach: build
+	@mkdir -p $(BUILD)/records
+	@for corner in $(REACH_CORNERS); do \
+	  signoff sim signoff/dayspike_adc.toml trim --corner $$corner --samples 10 \
+	    > $(BUILD)/records/trim_reach_$$corner.log 2>&1 || exit 1; \
+	done
+	@grep -H -E 'trim_coarse|trim_fine|f0_error_khz' $(BUILD)/records/trim_reach_*.log
 
 clean:
 	rm -rf $(BUILD)

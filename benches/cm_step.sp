@@ -6,8 +6,7 @@ Common-mode loop step bench
 * ===========================================================================
 * Stimulus
 * ===========================================================================
-* Coarse 15 to 16 (all five bits change) at tcoarse, fine 16 to 17 at tfine.
-.param tcoarse=2u tfine=5u
+* Coarse 15 to 16 (all five bits change) at 2 us, fine 16 to 17 at 5 us.
 
 vsupply vdd 0 {vdd}
 
@@ -19,51 +18,15 @@ rsourcen sourcen vin 1k
 cinputp  vip 0 2p
 cinputn  vin 0 2p
 
-vcoarse4 coarse4 0 pwl(0 0      {tcoarse} 0      {tcoarse+1n} {vdd})
-vcoarse3 coarse3 0 pwl(0 {vdd}  {tcoarse} {vdd}  {tcoarse+1n} 0)
-vcoarse2 coarse2 0 pwl(0 {vdd}  {tcoarse} {vdd}  {tcoarse+1n} 0)
-vcoarse1 coarse1 0 pwl(0 {vdd}  {tcoarse} {vdd}  {tcoarse+1n} 0)
-vcoarse0 coarse0 0 pwl(0 {vdd}  {tcoarse} {vdd}  {tcoarse+1n} 0)
-
-* fine is a thermometer count: fine0 to fine15 set, fine16 joins at tfine
-vfine0  fine0  0 {vdd}
-vfine1  fine1  0 {vdd}
-vfine2  fine2  0 {vdd}
-vfine3  fine3  0 {vdd}
-vfine4  fine4  0 {vdd}
-vfine5  fine5  0 {vdd}
-vfine6  fine6  0 {vdd}
-vfine7  fine7  0 {vdd}
-vfine8  fine8  0 {vdd}
-vfine9  fine9  0 {vdd}
-vfine10 fine10 0 {vdd}
-vfine11 fine11 0 {vdd}
-vfine12 fine12 0 {vdd}
-vfine13 fine13 0 {vdd}
-vfine14 fine14 0 {vdd}
-vfine15 fine15 0 {vdd}
-vfine16 fine16 0 pwl(0 0 {tfine} 0 {tfine+1n} {vdd})
-vfine17 fine17 0 0
-vfine18 fine18 0 0
-vfine19 fine19 0 0
-vfine20 fine20 0 0
-vfine21 fine21 0 0
-vfine22 fine22 0 0
-vfine23 fine23 0 0
-vfine24 fine24 0 0
-vfine25 fine25 0 0
-vfine26 fine26 0 0
-vfine27 fine27 0 0
-vfine28 fine28 0 0
-vfine29 fine29 0 0
-vfine30 fine30 0 0
-vfine31 fine31 0 0
+* trim pins through kit inverters, starting at coarse 15 and fine 16
+.param ncoarse=15 nfine=16
+.include $ROOT/benches/include/trim_pins.inc
 
 * ===========================================================================
 * Bias, top source, ring and loop
 * ===========================================================================
 xbias vdd 0 vbp vbn bias_gen
-xtrim vdd 0 vbp top
+xtrim vdd 0 vbp top sink_ref
 + coarse4 coarse3 coarse2 coarse1 coarse0
 + fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22
 + fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12
@@ -71,7 +34,7 @@ xtrim vdd 0 vbp top
 + fine0
 + trim_source
 xring vdd 0 top bot vip vin n1 n2 n3 vco_ring
-xcm   vdd 0 n1 n2 n3 bot vbn vip vin
+xcm   vdd 0 n1 n2 n3 bot vbp sink_ref vip vin
 + coarse4 coarse3 coarse2 coarse1 coarse0 cm_sense cm_loop
 
 * the restorer stage and its dummies load the ring and cm_sense
@@ -83,6 +46,7 @@ xbuf   vdd 0 restored ring_clk restorer_buffer
 cw_vbp      vbp      0 10f
 cw_vbn      vbn      0 10f
 cw_cm_sense cm_sense 0 5f
+cw_sink_ref sink_ref 0 5f
 cw_restored restored 0 3f
 cw_ring_clk ring_clk 0 10f
 
@@ -100,7 +64,7 @@ rprobe3 probe2 ringcm 20k
 cprobe3 ringcm 0 2p
 
 * kick the ring out of its metastable point
-.ic v(n1)=0.2 v(n2)=1.4 v(n3)=0.2
+.ic v(n1)=0.12 v(n2)=0.85 v(n3)=0.12
 
 * ===========================================================================
 * Figures
@@ -117,7 +81,19 @@ cprobe3 ringcm 0 2p
 set num_threads=1
 option nopage
 save ringcm
+stop when time = 2u
+stop when time = 5u
 tran 0.2n 7.5u 0 0.2n
+
+* the code steps, each pin source taking the inverted level
+alter vcoarse4 dc = 0
+let level = @vsupply[dc]
+foreach bit 0 1 2 3
+  alter vcoarse$bit dc = $&level
+end
+resume
+alter vfine16 dc = 0
+resume
 
 * the stimulus times again, as control vectors
 let tc = 2e-6

@@ -20,8 +20,11 @@ rsourcen sourcen inn 1k
 cinputp  inp 0 2p
 cinputn  inn 0 2p
 
-* 10 MHz sample through the core's inverter, rising clk at 50 and 150 ns
-vsample sample 0 pulse({vdd} 0 49n 1n 1n 49n 100n)
+* 10 MHz sample from a kit inverter, then through the core's inverter, so
+* clk rises at 50 and 150 ns
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+vsample sample_n 0 pulse(0 {vdd} 49n 1n 1n 49n 100n)
+xsample sample_n 0 0 vdd vdd sample sky130_fd_sc_hd__inv_1
 xpsinv clk sample vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnsinv clk sample 0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 cwire_clk clk 0 4f

@@ -1,105 +1,206 @@
 * ===========================================================================
 * cm_loop.spice  Common-mode loop and bottom sinks of the ring
 * ===========================================================================
-.subckt cm_loop vdd vss n1 n2 n3 bot vbn vip vin coarse4 coarse3 coarse2 coarse1
-+ coarse0 cm_sense
+.subckt cm_loop vdd vss n1 n2 n3 bot vbp sink_ref vip vin coarse4 coarse3
++ coarse2 coarse1 coarse0 cm_sense
+
+* Every resistor is a string of one res_high_po unit, w = 0.35 um and
+* l = 150 um (about 150 kOhm), so every weight below is a ratio of unit
+* counts. The poly capacitance grows with the length, so a string's own
+* delay goes with its length squared, and longer units would slow the loop.
 
 * ---------------------------------------------------------------------------
 * Common-mode sense
 * ---------------------------------------------------------------------------
-* 800 kOhm a branch, in four segments so that the ring nodes see the
-* distributed poly-to-substrate capacitance rather than half of it lumped.
-* At the ring frequency the branches still load each node with about 7 fF
-* and draw about 1.2 uA each, which lowers the ring frequency by about 4%.
-* The same capacitance holds cm_sense near 40 fF, so the MIM is small.
-xrs1a n1  s1a      vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs1b s1a s1b      vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs1c s1b s1c      vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs1d s1c cm_sense vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs2a n2  s2a      vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs2b s2a s2b      vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs2c s2b s2c      vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs2d s2c cm_sense vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs3a n3  s3a      vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs3b s3a s3b      vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs3c s3b s3c      vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrs3d s3c cm_sense vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcs   cm_sense vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* At the ring frequency each branch is already a long RC line, so its load
+* on the node hardly depends on its length. It is about 4 fF a node.
+xsa1   n1         sa1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xsa2   sa1        sa2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xsa3   sa2        cm_sense   vss sky130_fd_pr__res_high_po w=0.35 l=150
+xsb1   n2         sb1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xsb2   sb1        sb2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xsb3   sb2        cm_sense   vss sky130_fd_pr__res_high_po w=0.35 l=150
+xsc1   n3         sc1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xsc2   sc1        sc2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xsc3   sc2        cm_sense   vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcs    cm_sense   vss        sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * ---------------------------------------------------------------------------
-* Reference
+* Replica stage and reference diode
 * ---------------------------------------------------------------------------
-* vcm_ref = 0.86 x (vip + vin)/2. A ring common mode at VDD/2 leaves the
-* varactors barely inverted (3.4% law at 0.45 V); at 0.775 V the law is
-* 4.9%. The lower leg is 3.07 times one upper leg.
-xra1 vip vcm_ref vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xra2 vin vcm_ref vss sky130_fd_pr__res_high_po w=0.35 l=1000
-xrb  vcm_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=3083
+* The two sums below hold the ring's node average at
+*   (vip + vin)/2 - vdd/2 + V(ref_gate) - V(rep_mid)/4 + V(bot)/4.
+* A diode-connected ring stage swings about 2.5 times as much over the
+* corners as the ring's own span, because its voltage follows the
+* thresholds while the ring's follows its charge, so it cannot carry the
+* level. The regular-threshold diode carries it, and a quarter of the
+* replica's NMOS voltage, subtracted, sets the corner slope: V(bot) sits
+* near 0.12 V at tt and ff_hot and near 0.11 V at ss_cold.
+* quarter-width ring stage, 1.2 uA
+xrsrc  rep_top    vbp        vdd     vdd     sky130_fd_pr__pfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrp    rep_mid    rep_mid    rep_top rep_top sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrn    rep_mid    rep_mid    vss     vss     sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reference diode, 2.5 uA
+xgsrc  ref_gate   vbp        vdd     vdd     sky130_fd_pr__pfet_01v8     w=2   l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
+xgref  ref_gate   ref_gate   vss     vss     sky130_fd_pr__nfet_01v8     w=3   l=2    ad=0.87  as=0.87  pd=6.58 ps=6.58
+
+* ---------------------------------------------------------------------------
+* Sense-side sum
+* ---------------------------------------------------------------------------
+* Weights in elevenths: node average 4, vdd 2, rep_mid 1, vss 4. The node
+* average reaches sum_sense through the three branches in parallel (one
+* unit) and two more units, so cm_sense sits a third of the way towards
+* sum_sense, 2 to 27 mV above the node average over the corners. This side
+* is the loop path, so its strings are kept short.
+xka1   cm_sense   ka1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xka2   ka1        sum_sense  vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkd1   vdd        kd1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkd2   kd1        kd2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkd3   kd2        kd3        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkd4   kd3        kd4        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkd5   kd4        kd5        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkd6   kd5        sum_sense  vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm1   rep_mid    km1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm2   km1        km2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm3   km2        km3        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm4   km3        km4        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm5   km4        km5        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm6   km5        km6        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm7   km6        km7        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm8   km7        km8        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm9   km8        km9        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm10  km9        km10       vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm11  km10       km11       vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm12  km11       sum_sense  vss sky130_fd_pr__res_high_po w=0.35 l=150
+xks1   sum_sense  ks1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xks2   ks1        ks2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xks3   ks2        vss        vss sky130_fd_pr__res_high_po w=0.35 l=150
+
+* ---------------------------------------------------------------------------
+* Reference-side sum
+* ---------------------------------------------------------------------------
+* Weights in elevenths: vip 2, vin 2, ref_gate 4, vss 2, bot 1, on the same
+* total conductance as the sense side, so the ring follows the inputs'
+* common mode one for one. The fixed sink's output conductance at
+* V(bot) = 0.12 V (15 to 25 uS) opposes the loop, and alone it held the
+* ring to a third of an input common-mode step. The bot string feeds a
+* quarter of V(bot) into the reference, which cancels most of it.
+xrp1   vip        rp1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrp2   rp1        rp2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrp3   rp2        rp3        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrp4   rp3        rp4        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrp5   rp4        rp5        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrp6   rp5        sum_ref    vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrn1   vin        rn1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrn2   rn1        rn2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrn3   rn2        rn3        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrn4   rn3        rn4        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrn5   rn4        rn5        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrn6   rn5        sum_ref    vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrg1   ref_gate   rg1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrg2   rg1        rg2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrg3   rg2        sum_ref    vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrs1   sum_ref    rs1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrs2   rs1        rs2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrs3   rs2        rs3        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrs4   rs3        rs4        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrs5   rs4        rs5        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrs6   rs5        vss        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb1   bot        rb1        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb2   rb1        rb2        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb3   rb2        rb3        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb4   rb3        rb4        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb5   rb4        rb5        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb6   rb5        rb6        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb7   rb6        rb7        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb8   rb7        rb8        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb9   rb8        rb9        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb10  rb9        rb10       vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb11  rb10       rb11       vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrb12  rb11       sum_ref    vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * ---------------------------------------------------------------------------
 * Transconductor
 * ---------------------------------------------------------------------------
-* The sense side's current is mirrored into a diode, so the steered sink
-* sees a low-impedance gate and the ring's common-mode capacitance is the
-* loop's only integrator. A rise of cm_sense raises the sink current.
-* Low-threshold inputs leave the tail 0.2 V at 1.62 V and 0 C, and xdump
-* gives the reference side the same drain voltage as the sense side.
-xtail  tail  vbn      vss  vss sky130_fd_pr__nfet_01v8     w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinp   mir   cm_sense tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xinn   dump  vcm_ref  tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-xmird  mir   mir      vdd  vdd sky130_fd_pr__pfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdump  dump  dump     vdd  vdd sky130_fd_pr__pfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmiro  steer mir      vdd  vdd sky130_fd_pr__pfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdio   steer steer    vss  vss sky130_fd_pr__nfet_01v8     w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Both input devices work into diodes, and the output diode takes three
+* times the difference of their currents on top of a bias, so every node
+* is low impedance and the ring's common-mode capacitance is the loop's
+* only integrator. A rise of the ring's common mode lowers the sense-side
+* current, raises the reference-side current and raises the sink current.
+* The pair runs in weak inversion.
+xtail  tail       vbp        vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xins   load_sens  sum_sense  tail    tail    sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xinr   load_ref   sum_ref    tail    tail    sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xlds   load_sens  load_sens  vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=3   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldr   load_ref   load_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=3   ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference side, tripled and turned up
+xmr    flip       load_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=3   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
+xflip  flip       flip       vdd     vdd     sky130_fd_pr__pfet_01v8     w=3 l=3   ad=0.87 as=0.87 pd=6.58 ps=6.58
+* bias from four sink cells, so the balance point follows I_main
+xbn    bias_p     sink_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xbp    bias_p     bias_p     vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=3   ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tripled difference and bias into the output diode
+xfo    drive      flip       vdd     vdd     sky130_fd_pr__pfet_01v8     w=3 l=3   ad=0.87 as=0.87 pd=6.58 ps=6.58
+xms    drive      load_sens  vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=3   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
+xbias  drive      bias_p     vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=3   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv   drive      drive      vss     vss     sky130_fd_pr__nfet_01v8     w=3 l=1   ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---------------------------------------------------------------------------
 * Steered sink
 * ---------------------------------------------------------------------------
-* 4.2 times the diode: 0 to 10.5 uA, 0 to 30% of the ring current. At
-* 2.8 times the range ended near 7 uA at ff_hot, where the loop sat 51 mV
-* off vcm_ref and overshot by 24% at the coarse carry.
-xsteer bot   steer vss  vss sky130_fd_pr__nfet_01v8     w=8.4 l=1 nf=2 ad=1.22  as=2.44  pd=9.0   ps=18.0
+* Eight times the output diode, about 17% of the ring current at balance.
+* The range is far wider than the 30% the loop needs, because with a
+* 0 to 30% range the pair's tanh limits the loop transconductance to about
+* 13 uS. L = 1 um keeps the output pole near 10 MHz.
+xsteer bot        drive      vss     vss     sky130_fd_pr__nfet_01v8     w=3 l=1   ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8 mult=8
 
 * ---------------------------------------------------------------------------
 * Copy of the trim source
 * ---------------------------------------------------------------------------
-* 0.9 x I_main and 0.9 x 2^k x 1.5% x I_main at the vbn unit's density
-* (4 um per 2.5 uA, L = 1 um), so every leg stays in moderate inversion at
-* the 0.12 V to 0.19 V that bot leaves it. The main copy is 7% wider than
-* its share, because at V(bot) = 0.19 V the legs carry less than the unit
-* and the steered leg then sat near its top, 38 mV off vcm_ref at tt.
-xmain  bot   vbn   vss  vss sky130_fd_pr__nfet_01v8     w=43    l=1 nf=10 ad=6.92  as=6.92  pd=51.3  ps=51.3
-xc4    bot   vbn   s4   vss sky130_fd_pr__nfet_01v8     w=8.29  l=1 nf=1  ad=2.4   as=2.4   pd=17.2  ps=17.2
-xc3    bot   vbn   s3   vss sky130_fd_pr__nfet_01v8     w=4.15  l=1 nf=1  ad=1.2   as=1.2   pd=8.88  ps=8.88
-xc2    bot   vbn   s2   vss sky130_fd_pr__nfet_01v8     w=2.07  l=1 nf=1  ad=0.6   as=0.6   pd=4.72  ps=4.72
-xc1    bot   vbn   s1   vss sky130_fd_pr__nfet_01v8     w=1.04  l=1 nf=1  ad=0.302 as=0.302 pd=2.66  ps=2.66
-xc0    bot   vbn   s0   vss sky130_fd_pr__nfet_01v8     w=0.52  l=1 nf=1  ad=0.151 as=0.151 pd=1.62  ps=1.62
+* One cell is W = 1 um, L = 2 um. The diode has 7 cells at I_main/20, so a
+* cell at the 0.12 V that bot leaves it carries 0.91/140 of I_main, in
+* moderate inversion. Two cells copy one coarse LSB (1.5% of I_main) at
+* 0.87, and 132 cells copy the main leg, so the fixed sink takes about 83%
+* of the top current at coarse 15 and fine 16.
+xsrd   sink_ref   sink_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7   mult=7
+xmain  bot        sink_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=132 mult=132
+xc4    bot        sink_ref   cs4     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32  mult=32
+xc3    bot        sink_ref   cs3     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16  mult=16
+xc2    bot        sink_ref   cs2     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8   mult=8
+xc1    bot        sink_ref   cs1     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4   mult=4
+xc0    bot        sink_ref   cs0     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2   mult=2
 
 * ---------------------------------------------------------------------------
 * Coarse switches
 * ---------------------------------------------------------------------------
-* The legs are switched in the source, not at the gate. Gate switching
-* dragged about 40 fC from vbn at each MSB carry, which every sink mirrored,
-* and the common mode jumped by 37 mV. The switches drop under 2 mV.
-xs4    s4    coarse4 vss vss sky130_fd_pr__nfet_01v8   w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
-xs3    s3    coarse3 vss vss sky130_fd_pr__nfet_01v8   w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xs2    s2    coarse2 vss vss sky130_fd_pr__nfet_01v8   w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xs1    s1    coarse1 vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xs0    s0    coarse0 vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* The legs are switched in the source, and each switch is sized to its leg
+* current, so every switch drops under 1 mV. Switching the gates dragged
+* the bias line at every MSB carry in the first build.
+xs4    cs4        coarse4    vss     vss     sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xs3    cs3        coarse3    vss     vss     sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xs2    cs2        coarse2    vss     vss     sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xs1    cs1        coarse1    vss     vss     sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs0    cs0        coarse0    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
-cw_cm_sense cm_sense vss 5f
-cw_vcm_ref  vcm_ref  vss 5f
-cw_tail     tail     vss 2f
-cw_mir      mir      vss 2f
-cw_dump     dump     vss 2f
-cw_steer    steer    vss 4f
-cw_s4       s4       vss 1f
-cw_s3       s3       vss 1f
-cw_s2       s2       vss 1f
-cw_s1       s1       vss 1f
-cw_s0       s0       vss 1f
+cw_cm_sense  cm_sense  vss 5f
+cw_sum_sense sum_sense vss 5f
+cw_sum_ref   sum_ref   vss 5f
+cw_rep_mid   rep_mid   vss 2f
+cw_ref_gate  ref_gate  vss 2f
+cw_tail      tail      vss 2f
+cw_load_sens load_sens vss 2f
+cw_load_ref  load_ref  vss 2f
+cw_flip      flip      vss 2f
+cw_bias_p    bias_p    vss 2f
+cw_drive     drive     vss 4f
+cw_sink_ref  sink_ref  vss 10f
+cw_cs4       cs4       vss 1f
+cw_cs3       cs3       vss 1f
+cw_cs2       cs2       vss 1f
+cw_cs1       cs1       vss 1f
+cw_cs0       cs0       vss 1f
 
 .ends cm_loop

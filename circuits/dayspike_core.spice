@@ -12,7 +12,7 @@
 * Bias and top source
 * ---------------------------------------------------------------------------
 xbias vdd vss vbp vbn bias_gen
-xtrim vdd vss vbp top
+xtrim vdd vss vbp top sink_ref
 + coarse4 coarse3 coarse2 coarse1 coarse0
 + fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22
 + fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12
@@ -24,7 +24,7 @@ xtrim vdd vss vbp top
 * Ring and common-mode loop
 * ---------------------------------------------------------------------------
 xring vdd vss top bot vip vin n1 n2 n3 vco_ring
-xcm   vdd vss n1 n2 n3 bot vbn vip vin
+xcm   vdd vss n1 n2 n3 bot vbp sink_ref vip vin
 + coarse4 coarse3 coarse2 coarse1 coarse0 cm_sense cm_loop
 
 * ---------------------------------------------------------------------------
@@ -53,6 +53,7 @@ xcmp   vdd vss vip vin sample_n sign sign_comparator
 cw_vbp      vbp      vss 10f
 cw_vbn      vbn      vss 10f
 cw_cm_sense cm_sense vss 5f
+cw_sink_ref sink_ref vss 5f
 cw_restored restored vss 3f
 cw_sample_n sample_n vss 4f
 

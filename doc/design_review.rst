@@ -100,25 +100,95 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - Long records move to make targets, and vco_curve and convert run a short trim search.
      - .ci/run prints its wall time. doc/cpu_time.rst keeps each bench's CPU time.
    * - R16
-     - With the ring's common mode at VDD/2 the low level cannot fall below about 0.25 V without the top source's headroom, and the law is 2.5% at 0.4 V, so -0.45 V reads about 103 codes instead of 127.
+     - The law is short on a 1.3 V ring, 2.02 MHz at tt and 1.61 MHz at ss_cold against 2.1 MHz, because most of each node's charge is the varactors' overlap and depletion charge.
+     - blocker
+     - A low-threshold ring of about 0.75 V at tt with the PMOS wells on top, V(bot) held near 0.12 V, and the target raised to 64 MHz (count 4000).
+     - make varactor-cv (high level swept), make ring-law, vco_curve at every corner (excursion_mhz, top_v, bot_v)
+   * - R17
+     - The top source had no headroom at ss_cold and 1.62 V, where the search ended on its rail below the target.
+     - blocker
+     - The lower ring puts V(top) near 0.95 V at ss_cold, and every leg of trim_source stays in saturation down to 0.6 V across it.
+     - trim and convert at ss_cold, make crossings
+   * - R18
+     - The restorer was a plain inverter relying on the 1.3 V swing, and its PMOS would stay on with the new swing.
      - major
-     - The ring's common mode is held at 0.86 of the inputs' common mode (0.775 V), which raises the law to 3.8% at 0.4 V and 4.7% at 0.45 V. The ring still follows the inputs' common mode, with a gain of 0.86.
-     - make ring-law, vco_curve (excursion_mhz, cm_counts_per_mv), convert
+     - A self-biased inverter held at its trip point by a 600 um res_high_po and fed through a 10 by 10 um MIM, with biased copies on n2 and n3.
+     - startup at every corner (clock_us and clock_duty_pct), make crossings, benches/blocks/restorer_duty.sp
    * - R19
-     - Every trim step restarted the core and timed the ring 2 us later, while the ring still ran about 30 kHz above its running frequency.
+     - Each simulated trim step restarted the core and read an unsettled ring.
      - major
-     - One transient per search, with the code pins stepped in place by stop, alter and resume. The start tail is waited out once (8 us), each step waits 1.5 us and the first fine step 4 us. The slow node is vbl in trim_source (core_start_tail.rst), whose circuit fix is not applied yet.
-     - trim, vco_curve, trim_drift and convert, whose run logs hold the code and frequency of every step
+     - One transient per search, the code pins stepped in place by stop, alter and resume. The start is waited out once, and each step waits the code-step settling measured on the whole core. The trim source's slow vbl line was also cut from about 1 us to about 0.1 us (trim_source_vbl_tail.rst).
+     - trim, vco_curve, trim_drift and convert, whose logs hold every step
+   * - R20
+     - vco_curve took the full-scale code width from the slope between 0.35 and 0.45 V, while a stronger law puts code 127 well inside 0.4 V.
+     - minor
+     - The width is read where the curve has fallen by 127 codes, with the slope interpolated between the segment midpoints on either side.
+     - vco_curve (full_scale_v, width_ratio), tests/test_corebench.py with an exact square law
+   * - R21
+     - sample and the trim pins came straight from ideal sources.
+     - minor
+     - Every bench drives sample and the trim pins through sky130_fd_sc_hd__inv_1 from the kit.
+     - benches/include/trim_pins.inc, convert, comparator, cm_step
    * - R22
-     - convert cost about 13 s of CPU per simulated microsecond against 6.5 s without the logic, and CI ran over 60 minutes.
+     - convert cost about 13 s of CPU per simulated microsecond and CI ran over 60 minutes.
      - major
-     - The cost was ngspice cutting trtol to 1 for the whole circuit when an XSPICE device is present, not the events (convert_xspice_trtol.rst). The conversion deck sets xtrtol to 7, and the function rows start first.
+     - ngspice cut trtol to 1 for the whole circuit when an XSPICE device is present (convert_xspice_trtol.rst). The conversion deck sets xtrtol to 7, and the function rows start first.
      - .ci/run prints its wall time, doc/cpu_time.rst
-   * - R31
-     - convert took its code from a separate trim deck, whose frequency differed from the conversion deck's by more than the zero answer allows.
+   * - R23
+     - A fixed offset below the inputs leaves the sink no headroom at 1.62 V.
+     - blocker
+     - The loop holds the node average at (vip + vin)/2 - VDD/2 plus an offset made from a regular-threshold diode less a quarter of a replica stage's NMOS voltage, so the ring sits at the same place at every supply.
+     - cm_step and convert at ss_cold, vco_curve (bot_v, cm_counts_per_mv)
+   * - R24
+     - An NMOS-input OTA has no tail voltage with its inputs near 0.5 V.
      - major
-     - The search runs inside the conversion deck with the logic held in reset, and the windows follow it in the same transient.
+     - A pfet_01v8_lvt input pair with a PMOS tail from vbp, its inputs on two summing networks near 0.5 V.
+     - cm_step at every corner, the common-mode error after each trim step
+   * - R25
+     - The steered leg railed at ff_hot, because the fixed sink's vbn chain and the top source's vbp chain skewed apart.
+     - major
+     - The fixed sink is biased from sink_ref, one cell of the top source's own mirror, and the steered leg sits at 16 to 18% of the top current at every corner with range to spare.
+     - cm_step at ff_hot, benches/blocks/cm_loop_ideal.sp with the main leg 15% low and high
+   * - R26
+     - A rule that fails a result on a rail fails good parts.
+     - major
+     - A search fails only when its final error exceeds the trim limit.
+     - tests/test_corebench.py (a fine-0 and a coarse-31 answer), trim with 10 samples
+   * - R27
+     - The zero-input count followed the input common mode by about one count per mV.
+     - major
+     - Unity tracking of the inputs' common mode (R23).
+     - vco_curve prints cm_counts_per_mv at every corner. It still reads about -1.05 counts per mV at tt, so the remaining term is not the inversion term alone. The cause stays open in signoff/pending (r8_cm_sensitivity).
+   * - R28
+     - The corners and the mismatch used the whole coarse range.
+     - major
+     - Every mirror enlarged (trim_source_weak_mirrors.rst), and bias_gen made to follow the ring over process (bias_gen_process_tracking.rst).
+     - trim prints its codes at every corner and sample, make trim-reach at ss_cold and ff_hot with 10 samples
+   * - R29
+     - A fixed ring common mode lets V(bot) rise at ff_hot.
+     - blocker
+     - The offset falls with a quarter of a replica stage's NMOS voltage, and a quarter of V(bot) is fed back into the reference.
+     - vco_curve prints bot_v and the excursion at every corner
+   * - R30
+     - The full-scale answer at ss_cold and 1.62 V has little margin.
+     - major
+     - V(bot) near 0.11 V at ss_cold. The ring law at 0.45 V and 1.62 V is 3.4 to 4.0% with ideal supplies (make ring-law).
+     - convert at ss_cold prints the count of the -0.45 V window
+   * - R31
+     - convert's separate trim deck moved f0 by more than the zero answer allows.
+     - major
+     - The search runs inside the conversion deck with the logic held in reset.
      - convert (the zero window and the search's steps in its log)
+   * - R32
+     - The trim and convert runs outgrow the CPU budget at 64 MHz.
+     - major
+     - No hold after the search, the function rows first, and shorter settling waits now that the trim source settles in about 0.1 us.
+     - .ci/run prints its wall time, doc/cpu_time.rst
+   * - R33
+     - The flow's clock misses the half-cycle paths of the falling-edge capture.
+     - minor
+     - The flow's clock will have a 5.2 ns high phase, and restorer_buffer holds 40 to 60% duty up to 76 MHz.
+     - startup prints clock_duty_pct at every corner, benches/blocks/restorer_duty.sp up to 76 MHz. The flow is not built yet (pending).
    * - C1
      - Reset released while sample is high makes the synchronizer's first 0 to 1 look like a rising edge, so a partial window becomes valid and reads a false full-scale code.
      - major

@@ -13,147 +13,287 @@ fractional change of frequency when the varactors hold all of the node.
 
 ``make varactor-cv`` runs ``benches/varactor_cv/varactor_cv.sp`` at tt (27 C)
 and ss (0 C), both at 1.8 V. The gate of one pair (W = 10 um each) is ramped
-between a low level and 1.6 V with the source and drain on 0.9 V ± Vdiff/2,
-and the gate charge is integrated over the falling ramp. The table below
-gives the expected excursion at 48 MHz for three varactor shares of the node
-capacitance, from the run of ``make varactor-cv`` made for this issue
-(schematic, no ring).
+between a low and a high level with the source and drain on 0.9 V +- Vdiff/2,
+and the gate charge is integrated over the falling ramp. The table below is
+from the run of ``make varactor-cv`` on the schematic of revision @REV@ (no
+ring). The excursion is scaled to 64 MHz with the varactors at 85% of the
+node.
 
-.. list-table:: Expected excursion at 48 MHz, Vdiff 0 to 0.4 V, in MHz
+.. list-table:: Expected excursion at 64 MHz, varactors at 85% of the node, Vdiff 0 to 0.4 V
    :header-rows: 1
 
    * - L (um)
      - low level (V)
-     - tt, 85%
-     - tt, 100%
-     - ss_cold, 85%
-     - ss_cold, 100%
+     - high level (V)
+     - pair charge at 0 V, tt (fC)
+     - tt (MHz)
+     - ss_cold (MHz)
    * - 0.15
-     - 0.2
-     - 1.34
-     - 1.57
-     - 0.94
-     - 1.11
-   * - 0.18
-     - 0.2
-     - 1.30
-     - 1.52
-     - 0.87
-     - 1.02
-   * - 0.25
-     - 0.2
-     - 1.06
-     - 1.24
-     - 0.63
-     - 0.73
-   * - 0.5
-     - 0.2
+     - 0.12
      - 0.95
-     - 1.11
-     - 0.52
-     - 0.61
+     - 9.8
+     - 3.41
+     - 3.11
    * - 0.15
-     - 0.1
-     - 1.49
+     - 0.12
+     - 1.6
+     - 17.5
+     - 1.98
      - 1.74
-     - 1.39
-     - 1.63
    * - 0.18
-     - 0.1
-     - 1.72
-     - 2.01
-     - 1.44
-     - 1.68
+     - 0.10
+     - 0.85
+     - 8.9
+     - 4.46
+     - 3.88
+   * - 0.18
+     - 0.10
+     - 0.95
+     - 10.1
+     - 3.99
+     - 3.44
+   * - 0.18
+     - 0.10
+     - 1.1
+     - 11.9
+     - 3.43
+     - 2.93
+   * - 0.18
+     - 0.10
+     - 1.6
+     - 18.2
+     - 2.29
+     - 1.91
+   * - 0.18
+     - 0.12
+     - 0.85
+     - 8.6
+     - 4.37
+     - 3.63
+   * - 0.18
+     - 0.12
+     - 0.95
+     - 9.8
+     - 3.89
+     - 3.20
+   * - 0.18
+     - 0.12
+     - 1.1
+     - 11.5
+     - 3.33
+     - 2.71
+   * - 0.18
+     - 0.12
+     - 1.6
+     - 17.9
+     - 2.20
+     - 1.76
+   * - 0.18
+     - 0.16
+     - 0.85
+     - 8.0
+     - 4.08
+     - 3.10
+   * - 0.18
+     - 0.16
+     - 0.95
+     - 9.2
+     - 3.60
+     - 2.71
+   * - 0.18
+     - 0.16
+     - 1.1
+     - 11.0
+     - 3.05
+     - 2.27
+   * - 0.18
+     - 0.16
+     - 1.6
+     - 17.3
+     - 1.98
+     - 1.45
    * - 0.25
-     - 0.1
-     - 1.65
-     - 1.93
-     - 1.17
-     - 1.37
-   * - 0.5
-     - 0.1
-     - 1.71
-     - 1.99
-     - 1.09
-     - 1.28
+     - 0.12
+     - 0.95
+     - 10.9
+     - 3.71
+     - 2.61
+   * - 0.25
+     - 0.12
+     - 1.6
+     - 20.6
+     - 2.04
+     - 1.40
 
-The charge changes only where the gate falls about 1 V below the Vip side,
-at the bottom of the swing, so the law is governed by how low the node goes
-against the inputs' common mode. Shorter devices have a lower threshold but
-more fixed overlap capacitance. L = 0.18 um gives the largest change at both
-corners once the low level is near 0.1 V, and is the chosen length.
+The inversion charge appears only where the gate falls about 0.75 V below
+the source and drain, at the bottom of the swing, and carries the whole law.
+The overlap and depletion charge grows with the whole swing and does not
+depend on the input. The law therefore grows as the low level falls and,
+more strongly, as the high level falls. L = 0.18 um gives the largest change
+at both corners, and is kept. A ring whose nodes swing from 0.12 to about
+0.9 V roughly doubles the law of the first build's 1.3 V ring.
 
 2. Operating point
 ==================
 
-The ring was then run with an ideal current at top and a voltage source at
-bot (``make ring-law``, ``benches/blocks/ring_law.sp``, schematic at tt), to
-find how low the nodes go when the ring's voltage is set by its own
-inverters. The table below is from that run, with W = 120 um varactors and
-the inverters of ``circuits/vco_ring.spice``.
+The ring (``circuits/vco_ring.spice``) has low-threshold inverters with
+their PMOS wells on top (nfet_01v8_lvt W 2 um L 0.15 um, pfet_01v8_lvt W 6 um
+L 0.35 um) and pfet_01v8 varactors of W = 120 um and L = 0.18 um, two a node.
+``make ring-law`` runs it with an ideal current at top and V(bot) held by a
+source, with 8 fF more on each node for the sense branches and the restorer.
+The table below is from that run on the schematic of revision @REV@.
 
-.. list-table:: Ring at tt with ideal supplies
+.. list-table:: Ring with an ideal top current and V(bot) held by a source
    :header-rows: 1
 
-   * - I (uA)
+   * - Corner
+     - I (uA)
      - V(bot) (V)
+     - V(top) (V)
      - node average (V)
      - f0 (MHz)
-     - f0 - f(0.4 V) (MHz)
-     - f0 - f(0.45 V) (MHz)
-   * - 32
-     - 0.25
-     - 0.870
-     - 52.25
-     - 1.29
-     - 1.66
-   * - 32
-     - 0.16
-     - 0.777
-     - 52.03
+     - law at 0.4 V (%)
+     - law at 0.45 V (%)
+     - 0.4 V at 64 MHz (MHz)
+   * - tt, 27 C, 1.8 V
+     - 26
+     - 0.10
+     - 0.854
+     - 0.511
+     - 64.17
+     - 5.93
+     - 7.31
+     - 3.80
+   * - tt, 27 C, 1.8 V
+     - 26
+     - 0.12
+     - 0.876
+     - 0.533
+     - 64.41
+     - 5.57
+     - 6.90
+     - 3.56
+   * - tt, 27 C, 1.8 V
+     - 26
+     - 0.14
+     - 0.898
+     - 0.554
+     - 64.59
+     - 5.19
+     - 6.46
+     - 3.32
+   * - ss, 0 C, 1.8 V
+     - 28
+     - 0.10
+     - 0.943
+     - 0.545
+     - 65.89
+     - 4.73
+     - 5.94
+     - 3.03
+   * - ss, 0 C, 1.8 V
+     - 28
+     - 0.12
+     - 0.964
+     - 0.567
+     - 65.87
+     - 4.27
+     - 5.41
+     - 2.73
+   * - ss, 0 C, 1.8 V
+     - 28
+     - 0.14
+     - 0.986
+     - 0.589
+     - 65.81
+     - 3.82
+     - 4.88
+     - 2.45
+   * - ss, 0 C, 1.62 V
+     - 28
+     - 0.10
+     - 0.943
+     - 0.547
+     - 65.16
+     - 3.06
+     - 3.95
      - 1.96
-     - 2.44
-   * - 30
-     - 0.16
-     - 0.770
-     - 49.30
-     - 1.88
-     - 2.34
+   * - ss, 0 C, 1.62 V
+     - 28
+     - 0.12
+     - 0.965
+     - 0.566
+     - 64.99
+     - 2.68
+     - 3.49
+     - 1.72
+   * - ss, 0 C, 1.62 V
+     - 28
+     - 0.14
+     - 0.986
+     - 0.590
+     - 64.80
+     - 2.33
+     - 3.06
+     - 1.49
+   * - ff, 70 C, 1.8 V
+     - 24
+     - 0.10
+     - 0.754
+     - 0.485
+     - 63.92
+     - 6.62
+     - 8.12
+     - 4.24
+   * - ff, 70 C, 1.8 V
+     - 24
+     - 0.12
+     - 0.776
+     - 0.505
+     - 64.50
+     - 6.39
+     - 7.86
+     - 4.09
+   * - ff, 70 C, 1.8 V
+     - 24
+     - 0.14
+     - 0.797
+     - 0.527
+     - 65.02
+     - 6.13
+     - 7.56
+     - 3.92
 
-With the nodes averaging VDD/2 the low level cannot fall below about 0.25 V
-without taking the top source's headroom, and the law is 2.5% at 0.4 V.
-Holding the ring's common mode at 0.86 of the inputs' common mode (0.775 V)
-lets the low level reach V(bot) at 0.16 V with 0.35 V left for the top
-source, and raises the law to 3.8% at 0.4 V and 4.7% at 0.45 V. The ring
-still follows the inputs' common mode, with a gain of 0.86 in place of 1.
-
-The chosen operating point is listed below.
+A 30 mV rise of V(bot) costs about a sixth of the law at ss, and the weakest
+case is ss at 1.62 V, where the inputs sit 0.09 V closer to the ring. The
+ring's common mode is held by the common-mode loop at the inputs' midpoint
+less VDD/2, plus an offset, so the ring follows the inputs one for one and
+sits at the same place at every supply. The chosen operating point is listed
+below.
 
 .. list-table:: Operating point
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - Varactor
-     - pfet_01v8, W = 120 um (4 fingers), L = 0.18 um, two a node
-   * - Ring inverters
-     - nfet 0.8/0.3 um, pfet 4/0.3 um
    * - Zero-input target
-     - 51.2 MHz, count 3200
-   * - Ring current
-     - about 31 uA
+     - 64 MHz, count 4000
+   * - Ring current at 64 MHz
+     - about 26 uA at tt, 28 uA at ss_cold, 24 uA at ff_hot
+   * - V(bot)
+     - 0.12 V at tt and ff_hot, 0.10 to 0.11 V at ss_cold
+   * - V(top)
+     - about 0.88 V at tt and 0.95 V at ss_cold
    * - Ring common mode
-     - 0.86 of the inputs' common mode, 0.775 V at 0.9 V
-   * - V(top), V(bot)
-     - about 1.45 V and 0.16 V at tt
+     - about 0.54 V at the trim condition, following the inputs' common mode
 
 3. Attempts on the excursion row
 ================================
 
-The excursion row asks for 2.1 MHz from 0 to 0.4 V at every corner. The
-architecture's design value is 2.6 MHz at the weakest corner. Each attempt
-below was simulated and none reaches the row at tt, so the row stays in
-signoff/pending with its best figure from vco_curve.
+The excursion row asks for 2.1 MHz from 0 to 0.4 V at every corner at 1.8 V.
+The design value is 2.6 MHz at ss_cold on the schematic, so that the drawn
+core keeps 2.1 MHz. The first build missed the row at tt and ss_cold after
+three attempts, and the present ring is the fourth.
 
 .. list-table:: Attempts
    :header-rows: 1
@@ -165,18 +305,16 @@ signoff/pending with its best figure from vco_curve.
      - Planned swing (low level 0.2 V, 1.6 V high), varactor share 85%, L from 0.15 to 0.8 um, 48 MHz
      - Best 1.34 MHz at tt and 0.94 MHz at ss_cold (L = 0.15 um), varactor_cv
    * - 2
-     - Swing raised (low level 0.1 V and 0.05 V) and share raised to 100%
-     - Best 2.53 MHz at tt (L = 0.5 um, 0.05 V) and 1.99 MHz at ss_cold (L = 0.18 um, 0.05 V), varactor_cv. A 0.05 V low level leaves no sink headroom, so it can't be built.
+     - Low level at 0.1 V and 0.05 V, share raised to 100%
+     - Best 2.53 MHz at tt and 1.99 MHz at ss_cold, varactor_cv. A 0.05 V low level leaves no sink headroom.
    * - 3
-     - Target raised to 51.2 MHz, ring common mode lowered to 0.86 of the input common mode, L = 0.18 um
-     - 1.96 MHz at tt with ideal supplies (ring_law), short of 2.1 MHz
+     - Target 51.2 MHz, ring common mode at 0.86 of the inputs', 1.3 V ring
+     - 2.02 MHz at tt, 1.61 MHz at ss_cold and 2.26 MHz at ff_hot on the whole core (vco_curve, schematic, CI run of a30c719)
+   * - 4
+     - Low-threshold ring of about 0.75 V at tt, V(bot) held near 0.12 V, target 64 MHz
+     - @ATTEMPT4@
 
-Note that the full-scale code at Vdiff = -0.45 V needs 127 codes of 16 kHz,
-2.03 MHz, which attempt 3 clears at tt with about 20% margin.
+4. Whole core
+=============
 
-On the whole core, with the top source and the common-mode loop in place of
-the ideal supplies, vco_curve (schematic, the .ci/run of revision 9bc5adc)
-gave 2.023 MHz at tt, 1.611 MHz at ss_cold and 2.259 MHz at ff_hot, all at
-1.8 V. The row's worst figure is 1.611 MHz at ss_cold. An earlier run at
-revision 4973e88, before the steered sink was widened, gave 1.887 MHz at tt
-with a full-scale code at 0.45 V of 147.8 codes.
+@WHOLE@

@@ -25,8 +25,8 @@ INCLUDE = ROOT / "benches" / "include"
 # ---------------------------------------------------------------------------
 # Operating point
 # ---------------------------------------------------------------------------
-TARGET_HZ = 51.2e6
-TARGET_COUNT = 3200
+TARGET_HZ = 64e6
+TARGET_COUNT = 4000
 WINDOW_S = 62.5e-6
 CODE_HZ = 1.0 / WINDOW_S
 TRIM_LIMIT_HZ = 32e3
@@ -92,8 +92,8 @@ cinputn vin 0 2p
 .include {INCLUDE}/logic_load.inc
 * Start near the running state. From the DC point the common mode took
 * several microseconds to settle, which biased the first measurements.
-.ic v(xcore.n1)=0.2 v(xcore.n2)=1.4 v(xcore.n3)=0.2
-.ic v(xcore.top)=1.49 v(xcore.bot)=0.19 v(xcore.cm_sense)=0.81
+.ic v(xcore.n1)=0.12 v(xcore.n2)=0.85 v(xcore.n3)=0.12
+.ic v(xcore.top)=0.88 v(xcore.bot)=0.12 v(xcore.cm_sense)=0.53
 """
 
 
@@ -105,6 +105,10 @@ def static_inputs():
 # ---------------------------------------------------------------------------
 # Trim search in ngspice's control language
 # ---------------------------------------------------------------------------
+# The common-mode error is read at the loop amplifier's two inputs.
+CM_SENSE_NODE = "xcore.xcm.sum_sense"
+CM_REF_NODE = "xcore.xcm.sum_ref"
+
 def timed_frequency(label, begin, end, vdd):
     """Echo the frequency and common-mode error over whole periods between two times.
 
@@ -120,22 +124,25 @@ def timed_frequency(label, begin, end, vdd):
   let lastedge = periods + 1
   set lastedge = "$&lastedge"
   meas tran tlast when v(ring_clk)={level} rise=$lastedge td={begin:.6g}
-  meas tran cmsense avg v(xcore.cm_sense) from={begin:.6g} to={end:.6g}
-  meas tran cmref avg v(xcore.xcm.vcm_ref) from={begin:.6g} to={end:.6g}
+  meas tran cmsense avg v({CM_SENSE_NODE}) from={begin:.6g} to={end:.6g}
+  meas tran cmref avg v({CM_REF_NODE}) from={begin:.6g} to={end:.6g}
   let freq = periods/(tlast-tfirst)
   let cmerror = (cmsense-cmref)*1000
   echo "{label} $&freq $&cmerror"
 """
 
 
-# One transient runs the whole search. The start-up tail after the initial
+# One transient runs the whole search. The start after the initial
 # conditions is waited out once, and each code step then waits its own
-# settling, so every measurement is taken on the running ring.
-# The first fine step also carries the last coarse change, so it waits as
-# long as a coarse step takes to settle to 0.02%.
-TAIL_S = 8e-6
-STEP_SETTLE_S = 1.5e-6
-COARSE_SETTLE_S = 4e-6
+# settling, so every measurement is taken on the running ring. On the whole
+# core at tt the frequency was within 1e-4 of its final value 0.5 us after
+# the start and 0.25 us after a coarse MSB step or a step of 16 fine units
+# (doc/failures/trim_search_start_tail.rst). The waits keep a margin for the
+# slower trim source at ss_cold, and the first fine step, which also carries
+# the last coarse change, waits as long as a coarse step.
+TAIL_S = 3e-6
+STEP_SETTLE_S = 0.5e-6
+COARSE_SETTLE_S = 1e-6
 SEARCH_STEPS = 12
 FIRST_FINE_STEP = 5
 
@@ -152,11 +159,14 @@ def search_times(window, final_window):
 
 
 def code_pins(coarse, fine, vdd):
-    """Control lines that drive the trim pins from two control-language expressions."""
-    lines = [f"  let level = {vdd:.4g}*(floor(({coarse})/{2 ** bit}) - 2*floor(({coarse})/{2 ** (bit + 1)}))\n"
+    """Control lines that set the trim pins from two control-language expressions.
+
+    Each pin is driven by a kit inverter, so its source takes the inverted level.
+    """
+    lines = [f"  let level = {vdd:.4g}*(1 - floor(({coarse})/{2 ** bit}) + 2*floor(({coarse})/{2 ** (bit + 1)}))\n"
              f"  alter vcoarse{bit} dc = $&level\n" for bit in range(5)]
     lines.append(f"  foreach pin {' '.join(str(pin) for pin in range(32))}\n"
-                 f"    let level = {vdd:.4g}*(({fine}) gt $pin)\n"
+                 f"    let level = {vdd:.4g}*(({fine}) le $pin)\n"
                  f"    alter vfine$pin dc = $&level\n"
                  f"  end\n")
     return "".join(lines)
@@ -259,7 +269,7 @@ def deck(env, title, body, control, header=None):
 
 
 SEARCH_START = {"coarse": 16, "fine": 0}
-SEARCH_SAVE = "save v(ring_clk) v(xcore.cm_sense) v(xcore.xcm.vcm_ref)"
+SEARCH_SAVE = f"save v(ring_clk) v({CM_SENSE_NODE}) v({CM_REF_NODE})"
 
 
 def run_trim(env, window, temp=None):
@@ -369,6 +379,38 @@ def zero_code_width(curve):
     return (CODE_HZ / gain) ** 0.5
 
 
+FULL_SCALE_CODES = 127
+
+
+def full_scale_code_width(curve, f0):
+    """One code over the slope where the positive curve has fallen by 127 codes.
+
+    The slope of each segment between points is exact at its midpoint for a
+    square law, so the slope at the crossing is interpolated between the
+    midpoints of the segments on either side of it.
+    """
+    drop = FULL_SCALE_CODES * CODE_HZ
+    points = sorted((vdiff, hz) for vdiff, hz in curve.items() if vdiff >= 0)
+    segments = [((v0 + v1) / 2, (f0_ - f1_) / (v1 - v0), v0, v1, f0_, f1_)
+                for (v0, f0_), (v1, f1_) in zip(points, points[1:])]
+    for index, (_, _, v0, v1, high, low) in enumerate(segments):
+        if f0 - high < drop <= f0 - low:
+            crossing = v0 + (v1 - v0) * (drop - (f0 - high)) / (high - low)
+            near = segments[max(0, index - 1):index + 2]
+            before = [segment for segment in near if segment[0] <= crossing][-1:]
+            after = [segment for segment in near if segment[0] > crossing][:1]
+            if before and after:
+                (m0, s0, *_), (m1, s1, *_) = before[0], after[0]
+                slope = s0 + (s1 - s0) * (crossing - m0) / (m1 - m0)
+            else:
+                slope = (before or after)[0][1]
+            if slope <= 0:
+                raise BenchError(f"the curve does not fall near {crossing:.3f} V")
+            return crossing, CODE_HZ / slope
+    raise BenchError(f"the curve falls by {(f0 - points[-1][1]) / CODE_HZ:.1f} codes at "
+                     f"{points[-1][0]} V, short of {FULL_SCALE_CODES}")
+
+
 def bench_vco_curve(env):
     start = SHORT_SEARCH_END_S + STEP_SETTLE_S
     sources, windows, stop = staircase(CURVE_POINTS, CM_POINTS, start)
@@ -402,19 +444,19 @@ def bench_vco_curve(env):
         label = f"{'m' if vdiff < 0 else 'p'}{abs(vdiff) * 1000:03.0f}mv"
         print_figure(f"f_{label}_mhz", hz / 1e6)
     f0, _ = square_fit(curve)
-    excursion = f0 - curve[0.400]
-    slope = (curve[0.350] - curve[0.450]) / 0.100
-    full_scale_width = CODE_HZ / slope
     zero_width = zero_code_width(curve)
     print_figure("f0_fit_mhz", f0 / 1e6)
-    print_figure("excursion_mhz", excursion / 1e6)
+    print_figure("excursion_mhz", (f0 - curve[0.400]) / 1e6)
     print_figure("excursion_neg_mhz", (f0 - curve[-0.400]) / 1e6)
     print_figure("full_scale_codes", (f0 - curve[0.450]) / CODE_HZ)
+    print_figure("full_scale_codes_neg", (f0 - curve[-0.450]) / CODE_HZ)
     print_figure("zero_code_width_mv", zero_width * 1000)
-    print_figure("full_scale_code_width_mv", full_scale_width * 1000)
-    print_figure("width_ratio", zero_width / full_scale_width)
     counts_per_mv = (cm_shift[0.005] - cm_shift[-0.005]) * WINDOW_S / 10.0
     print_figure("cm_counts_per_mv", counts_per_mv)
+    full_scale_v, full_scale_width = full_scale_code_width(curve, f0)
+    print_figure("full_scale_v", full_scale_v)
+    print_figure("full_scale_code_width_mv", full_scale_width * 1000)
+    print_figure("width_ratio", zero_width / full_scale_width)
 
 
 # ---------------------------------------------------------------------------
@@ -449,7 +491,8 @@ def convert_stimulus(vdd):
     inputs = (f"vsourcep sourcep 0 pwl({' '.join(plus)})\n"
               f"vsourcen sourcen 0 pwl({' '.join(minus)})")
     half = WINDOW_S / 2
-    sample = (f"vsample sample 0 pulse(0 {{vdd}} {FIRST_SAMPLE_S - 0.5e-9:.6g} 1n 1n {half - 1e-9:.6g} {WINDOW_S:.6g})\n"
+    sample = (f"vsample sample_n 0 pulse({{vdd}} 0 {FIRST_SAMPLE_S - 0.5e-9:.6g} 1n 1n {half - 1e-9:.6g} {WINDOW_S:.6g})\n"
+              f"xsample sample_n 0 0 vdd vdd sample sky130_fd_sc_hd__inv_1\n"
               f"vreset rst_n 0 pwl(0 0 {RESET_RELEASE_S:.6g} 0 {RESET_RELEASE_S + 1e-9:.6g} {{vdd}})")
     target = "\n".join(f"vtarget{bit} target{bit} 0 {vdd if level else 0}"
                        for bit, level in zip(range(12, -1, -1), bits_of(TARGET_COUNT, 13)))

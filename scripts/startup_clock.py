@@ -38,6 +38,23 @@ def settling_time(time, clock, level, tolerance=TOLERANCE, final_span=FINAL_SPAN
     return settled, 1.0 / reference
 
 
+def duty_cycle(time, clock, level, final_span=FINAL_SPAN_S):
+    """High time over period, averaged over the whole periods of the final span."""
+    rises = measure.crossings(time, clock, level, "rise")
+    falls = measure.crossings(time, clock, level, "fall")
+    begin = rises[-1] - final_span
+    rises = [edge for edge in rises if edge >= begin]
+    if len(rises) < 2:
+        raise ValueError("too few rising edges in the final span")
+    high = 0.0
+    for start, stop in zip(rises, rises[1:]):
+        fall = next((edge for edge in falls if start < edge < stop), None)
+        if fall is None:
+            raise ValueError(f"no falling edge between {start:.4g} and {stop:.4g} s")
+        high += fall - start
+    return high / (rises[-1] - rises[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="clock settling time after a supply ramp")
     parser.add_argument("wave", help="wrdata file of the restored clock")
@@ -47,11 +64,13 @@ def main(argv=None):
         time, values = measure.read_wrdata(args.wave, 1)
         clock = values[0]
         settled, frequency = settling_time(time, clock, args.vdd / 2)
+        duty = duty_cycle(time, clock, args.vdd / 2)
     except (ValueError, OSError) as error:
         print(f"startup_clock: {error}", file=sys.stderr)
         return 1
     print(f"clock_us = {settled * 1e6:.4g}")
     print(f"clock_final_mhz = {frequency / 1e6:.6g}")
+    print(f"clock_duty_pct = {duty * 100:.4g}")
     return 0
 
 

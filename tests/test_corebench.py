@@ -36,6 +36,14 @@ def test_fine_code_zero_is_a_good_result():
     assert abs(hz - TARGET) < corebench.TRIM_LIMIT_HZ
 
 
+def test_coarse_31_at_the_top_of_fine_is_a_good_result():
+    # a slow part keeps every coarse bit and every fine unit
+    steps = [("step", 31, 0, TARGET - 600e3, 0.0), final(31, 31, TARGET - 20e3), final(31, 32, TARGET + 15e3)]
+    coarse, fine, hz = corebench.choose_trim(steps)
+    assert (coarse, fine) == (31, 32)
+    assert abs(hz - TARGET) < corebench.TRIM_LIMIT_HZ
+
+
 def test_search_without_two_finals_fails():
     with pytest.raises(corebench.BenchError):
         corebench.choose_trim([final(16, 3, TARGET)])
@@ -85,6 +93,22 @@ def test_zero_code_width_fails_on_a_flat_or_rising_curve():
         corebench.zero_code_width({0.0: TARGET, 0.016: TARGET + 100.0, 0.1: TARGET + 1e3})
     with pytest.raises(corebench.BenchError):
         corebench.zero_code_width({0.0: TARGET, 0.3: TARGET - 1e5})
+
+
+def test_full_scale_width_of_an_exact_square_law():
+    # 127 codes at 0.33 V, measured on the curve's own points
+    gain = 127 * corebench.CODE_HZ / 0.33**2
+    curve = {v: TARGET - gain * v * v for v in corebench.CURVE_POINTS}
+    crossing, width = corebench.full_scale_code_width(curve, TARGET)
+    assert crossing == pytest.approx(0.33, rel=0.01)
+    assert width == pytest.approx(corebench.CODE_HZ / (2 * gain * 0.33), rel=0.01)
+
+
+def test_full_scale_width_fails_short_of_127_codes():
+    gain = 100 * corebench.CODE_HZ / 0.45**2
+    curve = {v: TARGET - gain * v * v for v in corebench.CURVE_POINTS}
+    with pytest.raises(corebench.BenchError):
+        corebench.full_scale_code_width(curve, TARGET)
 
 
 def test_staircase_windows_follow_the_points():

@@ -24,18 +24,18 @@ def clock(periods, edge=0.2e-9, step=0.05e-9):
 
 
 def test_settling_time_of_a_known_clock():
-    final = 1 / 51.2e6
+    final = 1 / 64e6
     slow = [final * 1.2] * 200
     fine = [final] * 400
     time, level = clock(slow + fine)
     settled, frequency = startup_clock.settling_time(time, level, 0.9)
     start_of_fine = sum(slow)
-    assert frequency == pytest.approx(51.2e6, rel=1e-3)
+    assert frequency == pytest.approx(64e6, rel=1e-3)
     assert settled == pytest.approx(start_of_fine, abs=12 * final)
 
 
 def test_a_late_glitch_moves_the_settling_time():
-    final = 1 / 51.2e6
+    final = 1 / 64e6
     periods = [final] * 300 + [final * 1.15] + [final] * 400
     time, level = clock(periods)
     settled, _ = startup_clock.settling_time(time, level, 0.9)
@@ -46,7 +46,7 @@ def test_a_dead_or_unsettled_clock_fails():
     time = np.linspace(0, 10e-6, 1000)
     with pytest.raises(ValueError):
         startup_clock.settling_time(time, np.zeros_like(time), 0.9)
-    final = 1 / 51.2e6
+    final = 1 / 64e6
     drifting = [final * (1 + 0.2 * k / 600) for k in range(600)]
     time, level = clock(drifting)
     with pytest.raises(ValueError):
@@ -54,9 +54,21 @@ def test_a_dead_or_unsettled_clock_fails():
 
 
 def test_single_period_jitter_is_averaged_out():
-    final = 1 / 51.2e6
+    final = 1 / 64e6
     jittered = [final * (1.02 if index % 2 else 0.98) for index in range(800)]
     time, level = clock([final * 1.3] * 100 + jittered)
     settled, frequency = startup_clock.settling_time(time, level, 0.9)
-    assert frequency == pytest.approx(51.2e6, rel=2e-3)
+    assert frequency == pytest.approx(64e6, rel=2e-3)
     assert settled == pytest.approx(100 * final * 1.3, abs=12 * final)
+
+
+def test_duty_cycle_of_a_known_clock():
+    final = 1 / 64e6
+    times, levels, now = [0.0], [0.0], 0.0
+    for _ in range(400):
+        times += [now + 0.1e-9, now + 0.4 * final, now + 0.4 * final + 0.1e-9, now + final]
+        levels += [1.8, 1.8, 0.0, 0.0]
+        now += final
+    grid = np.arange(0.0, now, 0.02e-9)
+    duty = startup_clock.duty_cycle(grid, np.interp(grid, times, levels), 0.9)
+    assert duty == pytest.approx(0.4, abs=0.005)

@@ -2,7 +2,8 @@
 *
 * Run through make varactor_cv, which fills in the corner. The gate of
 * one node's varactor pair is ramped over the ring swing, and the charge
-* it draws is integrated at Vdiff = 0 and 0.4 V for each length.
+* it draws is integrated at Vdiff = 0 and 0.4 V for each length, low
+* level and high level. The expected excursion is scaled to 64 MHz.
 
 .lib @LIB@ @SECTION@
 .temp @TEMP@
@@ -33,28 +34,29 @@ xvn vin node vin vdd sky130_fd_pr__pfet_01v8 w={wvar} l={lvar} nf=1
 set num_threads=1
 option nopage
 echo "corner = @CORNER@"
-echo "columns: lvar_um vlow_v q0_fc q4_fc excursion_mhz_share85 excursion_mhz_share90 excursion_mhz_share100"
-foreach length 0.15 0.18 0.25 0.35 0.5
-  foreach low 0.05 0.1 0.15 0.2
-    alterparam lvar = $length
-    alterparam vlow = $low
-    alterparam vdiff = 0
-    reset
-    tran 10p 14n
-    meas tran qfall0 integ i(vg) from=2n to=6n
-    set q0text = "$&qfall0"
-    alterparam vdiff = 0.4
-    reset
-    tran 10p 14n
-    meas tran qfall4 integ i(vg) from=2n to=6n
-    let q0 = abs($q0text)*1e15
-    let q4 = abs(qfall4)*1e15
-    let fix85 = q0*0.15/0.85
-    let fix90 = q0*0.10/0.90
-    let e85 = 48 - 48*(q0+fix85)/(q4+fix85)
-    let e90 = 48 - 48*(q0+fix90)/(q4+fix90)
-    let e100 = 48 - 48*q0/q4
-    echo "row $length $low $&q0 $&q4 $&e85 $&e90 $&e100"
+echo "columns: lvar_um vlow_v vhigh_v q0_fc q4_fc excursion_mhz_share85 excursion_mhz_share100"
+foreach length 0.15 0.18 0.25
+  foreach low 0.10 0.12 0.16
+    foreach high 0.85 0.95 1.1 1.6
+      alterparam lvar = $length
+      alterparam vlow = $low
+      alterparam vhigh = $high
+      alterparam vdiff = 0
+      reset
+      tran 10p 14n
+      meas tran qfall0 integ i(vg) from=2n to=6n
+      set q0text = "$&qfall0"
+      alterparam vdiff = 0.4
+      reset
+      tran 10p 14n
+      meas tran qfall4 integ i(vg) from=2n to=6n
+      let q0 = abs($q0text)*1e15
+      let q4 = abs(qfall4)*1e15
+      let fix85 = q0*0.15/0.85
+      let e85 = 64 - 64*(q0+fix85)/(q4+fix85)
+      let e100 = 64 - 64*q0/q4
+      echo "row $length $low $high $&q0 $&q4 $&e85 $&e100"
+    end
   end
 end
 .endc

@@ -40,3 +40,17 @@ failed the measure in the first try of the 5 us search. At tt the new
 search chose coarse 17 and fine 7 at 51.198 MHz (vco_curve, schematic, in
 the CI run of revision a30c719), and the trim bench's own 5 us search read
 -5.1 kHz there.
+
+After the trim source was rebuilt with a short cell (trim_source_vbl_tail.rst),
+the waits were measured again on the whole core at tt (schematic, coarse 16
+and fine 0 from the benches' initial conditions, the code stepped to coarse
+15 at 12 us and to fine 16 at 20 us in the same transient, a deck written by
+testbench() and code_pins() in scripts/corebench.py and run outside the
+project, so it is not committed). Against 3 to 6 us averages after each
+event, the frequency over 0.5 to 2 us after the start was within -0.75e-4,
+over 0.3 to 1.8 us after the coarse MSB step within -0.64e-4, and over 0.3
+to 1.8 us after the fine step within +0.49e-4, all inside the noise of the
+window. The search now waits 3 us after the start, 0.5 us after each step
+and 1 us before the first fine step, which leaves a margin for the slower
+trim source at ss_cold (0.38 us for an MSB step on its own deck). The short
+search ends at 29 us and the full one at 69 us, against 47 and 97 us before.
