@@ -7,7 +7,7 @@ KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD      := build
 NGSPICE    := ngspice -b
 
-.PHONY: all build test check signoff varactor-cv ring-law ring-step crossings trim-reach clean
+.PHONY: all build test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach clean
 
 all: build
 
@@ -60,6 +60,12 @@ ring-law:
 	  grep -E '^(corner|columns|row)' $(BUILD)/law/ring_law_$${entry%%:*}.log; \
 	done
 
+ring-cm:
+	@mkdir -p $(BUILD)/law
+	@sed -e "s#@LIB@#$(KIT_LIB)#" -e "s#@ROOT@#$(CURDIR)#" benches/blocks/ring_cm.sp > $(BUILD)/law/ring_cm.sp
+	@$(NGSPICE) $(BUILD)/law/ring_cm.sp > $(BUILD)/law/ring_cm.log 2>&1
+	@grep -E '^(columns|row)' $(BUILD)/law/ring_cm.log
+
 ring-step:
 	@mkdir -p $(BUILD)/law
 	@sed -e "s#@LIB@#$(KIT_LIB)#" -e "s/@SECTION@/tt/" -e "s/@TEMP@/27/" -e "s#@ROOT@#$(CURDIR)#" \
@@ -70,25 +76,31 @@ ring-step:
 # ---------------------------------------------------------------------------
 # Records outside CI
 # ---------------------------------------------------------------------------
-# Short benches at the crossings of the ranges, from a configuration with
-# no rows, and the trim codes of ten mismatch samples at the two extremes.
+# Short benches at the crossings of the ranges, and the coarse reach of ten
+# mismatch samples at the two extremes, from a configuration with no rows.
+# A bench's corners run one after another, because they share its folder.
+RECORDS          := benches/crossings/crossings.toml
+CROSSINGS        := ss_cold_low_passives ff_hot_low_supply ff_hot_high_passives
 CROSSING_BENCHES := startup cm_step trim
 REACH_CORNERS    := ss_cold ff_hot
 
 crossings: build
 	@mkdir -p $(BUILD)/records
 	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings/crossings.toml $$bench > $(BUILD)/records/crossing_$$bench.log 2>&1 & \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 \
+	        > $(BUILD)/records/crossing_$${bench}_$$corner.log 2>&1; \
+	    done ) & \
 	done; wait
-	@cat $(BUILD)/records/crossing_*.log
+	@grep -h -E '^[a-z_]+ [a-z_]+.*: ' $(BUILD)/records/crossing_*.log
 
 trim-reach: build
 	@mkdir -p $(BUILD)/records
 	@for corner in $(REACH_CORNERS); do \
-	  signoff sim signoff/dayspike_adc.toml trim --corner $$corner --samples 10 \
-	    > $(BUILD)/records/trim_reach_$$corner.log 2>&1 || exit 1; \
+	  signoff sim $(RECORDS) reach --corner $$corner --samples 10 \
+	    > $(BUILD)/records/reach_$$corner.log 2>&1 || exit 1; \
 	done
-	@grep -H -E 'trim_coarse|trim_fine|f0_error_khz' $(BUILD)/records/trim_reach_*.log
+	@grep -h -E 'coarse_estimate|reach_with_spares|untrimmed_error_pct' $(BUILD)/records/reach_*.log
 
 clean:
 	rm -rf $(BUILD)

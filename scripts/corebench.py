@@ -460,6 +460,42 @@ def bench_vco_curve(env):
 
 
 # ---------------------------------------------------------------------------
+# Reach of the coarse range
+# ---------------------------------------------------------------------------
+# The target must lie between the codes two steps inside either end of the
+# coarse range. Coarse 29 with every fine unit is about coarse 30.6.
+REACH_CODES = [(2, 0), (16, 16), (29, 32)]
+REACH_TOP_EQUIVALENT = 30.6
+REACH_WINDOW_S = 2e-6
+
+
+def bench_reach(env):
+    body = testbench(static_inputs(), coarse=REACH_CODES[0][0], fine=REACH_CODES[0][1])
+    lines, now = [], 0.0
+    for index, (coarse, fine) in enumerate(REACH_CODES):
+        begin = now + (TAIL_S if index == 0 else COARSE_SETTLE_S)
+        now = begin + REACH_WINDOW_S
+        lines.append((coarse, fine, begin, now))
+    control = [f"{SEARCH_SAVE}\n"] + [f"stop when time = {end:.6g}\n" for *_, end in lines[:-1]]
+    control.append(f"tran {MAX_STEP} {lines[-1][3]:.6g} 0 {MAX_STEP}\n")
+    for index, (coarse, fine, begin, end) in enumerate(lines):
+        if index:
+            control.append(code_pins(str(coarse), str(fine), env["vdd"]) + "resume\n")
+        control.append(timed_frequency(f"step coarse {coarse} fine {fine}", begin, end, env["vdd"]))
+    rows = parse_steps(run_ngspice(env["dir"], "reach", deck(env, "coarse reach", body, "".join(control))))
+    if len(rows) != len(REACH_CODES):
+        raise BenchError(f"the reach run echoed {len(rows)} frequencies, not {len(REACH_CODES)}")
+    low, middle, high = (row[3] for row in rows)
+    estimate = REACH_CODES[0][0] + (REACH_TOP_EQUIVALENT - REACH_CODES[0][0]) * (TARGET_HZ - low) / (high - low)
+    print_figure("f_low_mhz", low / 1e6)
+    print_figure("f_mid_mhz", middle / 1e6)
+    print_figure("f_high_mhz", high / 1e6)
+    print_figure("untrimmed_error_pct", (middle / TARGET_HZ - 1) * 100)
+    print_figure("coarse_estimate", estimate)
+    print_figure("reach_with_spares", int(low <= TARGET_HZ <= high))
+
+
+# ---------------------------------------------------------------------------
 # Conversion with the logic acting
 # ---------------------------------------------------------------------------
 # The search runs inside the conversion deck with the logic held in reset,
@@ -667,7 +703,7 @@ def bench_power(env):
     print_figure("supply_uw", core_uw + logic_uw)
 
 
-BENCHES = {"convert": bench_convert, "power": bench_power, "trim": bench_trim, "trim_drift": bench_trim_drift, "vco_curve": bench_vco_curve}
+BENCHES = {"convert": bench_convert, "power": bench_power, "reach": bench_reach, "trim": bench_trim, "trim_drift": bench_trim_drift, "vco_curve": bench_vco_curve}
 
 
 def main(argv=None):
