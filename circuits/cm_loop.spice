@@ -29,25 +29,28 @@ xcs    cm_sense   vss        sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * Replica stage and reference diode
 * ---------------------------------------------------------------------------
 * The two sums below hold the ring's node average at
-*   (vip + vin)/2 - vdd/2 + V(ref_gate) - V(rep_mid)/4 + V(bot)/4.
+*   (vip + vin)/2 - vdd/2 + V(ref_gate) - 3/8 V(rep_mid) + V(bot)/4.
 * A diode-connected ring stage swings about 2.5 times as much over the
 * corners as the ring's own span, because its voltage follows the
 * thresholds while the ring's follows its charge, so it cannot carry the
-* level. The regular-threshold diode carries it, and a quarter of the
-* replica's NMOS voltage, subtracted, sets the corner slope: V(bot) sits
-* near 0.12 V at tt and ff_hot and near 0.11 V at ss_cold.
+* level. The regular-threshold diode carries it, and 3/8 of the replica's
+* NMOS voltage, subtracted, sets the corner slope. With a quarter, V(bot)
+* sat at 0.118 V at ss_cold against 0.103 V at ff_hot and cost the slow
+* corner a tenth of its law; 3/8 puts V(bot) near 0.10 V at both and
+* 0.11 V at tt (doc/law.rst, attempt 5).
 * quarter-width ring stage, 1.2 uA
 xrsrc  rep_top    vbp        vdd     vdd     sky130_fd_pr__pfet_01v8     w=2   l=4    ad=0.58  as=0.58  pd=4.58 ps=4.58
 xrp    rep_mid    rep_mid    rep_top rep_top sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrn    rep_mid    rep_mid    vss     vss     sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* reference diode, 2.5 uA
+* reference diode, 2.5 uA; W = 1.3 um raises the level by the 50 mV that
+* the larger replica share takes away (W = 3 um with a quarter)
 xgsrc  ref_gate   vbp        vdd     vdd     sky130_fd_pr__pfet_01v8     w=2   l=2    ad=0.58  as=0.58  pd=4.58 ps=4.58
-xgref  ref_gate   ref_gate   vss     vss     sky130_fd_pr__nfet_01v8     w=3   l=2    ad=0.87  as=0.87  pd=6.58 ps=6.58
+xgref  ref_gate   ref_gate   vss     vss     sky130_fd_pr__nfet_01v8     w=1.3 l=2    ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * ---------------------------------------------------------------------------
 * Sense-side sum
 * ---------------------------------------------------------------------------
-* Weights in elevenths: node average 4, vdd 2, rep_mid 1, vss 4. The node
+* Weights of 10.5: node average 4, vdd 2, rep_mid 1.5, vss 3. The node
 * average reaches sum_sense through the three branches in parallel (one
 * unit) and two more units, so cm_sense sits a third of the way towards
 * sum_sense, 2 to 27 mV above the node average over the corners. This side
@@ -67,19 +70,16 @@ xkm4   km3        km4        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xkm5   km4        km5        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xkm6   km5        km6        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xkm7   km6        km7        vss sky130_fd_pr__res_high_po w=0.35 l=150
-xkm8   km7        km8        vss sky130_fd_pr__res_high_po w=0.35 l=150
-xkm9   km8        km9        vss sky130_fd_pr__res_high_po w=0.35 l=150
-xkm10  km9        km10       vss sky130_fd_pr__res_high_po w=0.35 l=150
-xkm11  km10       km11       vss sky130_fd_pr__res_high_po w=0.35 l=150
-xkm12  km11       sum_sense  vss sky130_fd_pr__res_high_po w=0.35 l=150
+xkm8   km7        sum_sense  vss sky130_fd_pr__res_high_po w=0.35 l=150
 xks1   sum_sense  ks1        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xks2   ks1        ks2        vss sky130_fd_pr__res_high_po w=0.35 l=150
-xks3   ks2        vss        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xks3   ks2        ks3        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xks4   ks3        vss        vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * ---------------------------------------------------------------------------
 * Reference-side sum
 * ---------------------------------------------------------------------------
-* Weights in elevenths: vip 2, vin 2, ref_gate 4, vss 2, bot 1, on the same
+* Weights of 10.5: vip 2, vin 2, ref_gate 4, vss 1.5, bot 1, on the same
 * total conductance as the sense side, so the ring follows the inputs'
 * common mode one for one. The fixed sink's output conductance at
 * V(bot) = 0.12 V (15 to 25 uS) opposes the loop, and alone it held the
@@ -105,7 +105,9 @@ xrs2   rs1        rs2        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrs3   rs2        rs3        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrs4   rs3        rs4        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrs5   rs4        rs5        vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrs6   rs5        vss        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrs6   rs5        rs6        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrs7   rs6        rs7        vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrs8   rs7        vss        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrb1   bot        rb1        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrb2   rb1        rb2        vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrb3   rb2        rb3        vss sky130_fd_pr__res_high_po w=0.35 l=150
