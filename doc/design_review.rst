@@ -27,7 +27,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
    * - R1
      - The varactors barely invert at Vdiff = 0.4 V, so the law gives about 1.5 MHz at 32 MHz against the 2.1 MHz row.
      - blocker
-     - Target raised to 51.2 MHz (count 3200), varactor length chosen by measurement (0.18 um), varactors near 90% of the node, and the ring's common mode lowered to 0.86 of the inputs' (finding R16). The row is still short and stays pending with its attempts in the law note.
+     - Varactor length chosen by measurement (0.18 um), then a low-threshold ring of about 0.75 V with V(bot) near 0.12 V and the target raised to 64 MHz (count 4000), finding R16. The attempts and their figures are in the law note.
      - make varactor-cv, make ring-law, vco_curve (excursion_mhz, low_v, top_v, bot_v)
    * - R2
      - The common-mode loop crosses over near 70 MHz on 1 pF, and a coarse MSB step rails it.
@@ -52,7 +52,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
    * - R6
      - A regular-threshold ring at ss and 0 C needs about 1.4 V, leaving 0.11 V for each current source at 1.62 V.
      - major
-     - The ring's inverters are sized for about 1.3 V at 31 uA, with the common mode lowered to 0.775 V, so the top source keeps about 0.35 V at tt.
+     - Low-threshold inverters with their PMOS wells on top run the ring at about 0.75 V at tt and 0.85 V at ss_cold, with V(bot) near 0.12 V, so V(top) sits near 0.88 V at tt and the top source keeps about 0.9 V (finding R17).
      - convert and startup at ss_cold, vco_curve (top_v, bot_v)
    * - R7
      - The six-window spike record takes over 30 minutes of CPU.
@@ -62,8 +62,8 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
    * - R8
      - The zero-input count moved about one count per millivolt of input common-mode offset.
      - major
-     - vcm_ref comes from a res_high_po divider between vip and vin, scaled to 0.86, so the ring follows the inputs' common mode.
-     - vco_curve (cm_counts_per_mv). It read 1.08 counts per mV at tt, about what the plan expected without the divider, so the fix does not work as intended yet. The cause is open and listed in signoff/pending (r8_cm_sensitivity).
+     - The loop's reference is the inputs' midpoint less VDD/2 plus an offset that tracks a replica stage, so the ring follows the inputs one for one (R23). The remaining sensitivity is the varactors' well-on-VDD term, which no ring following removes (doc/failures/cm_sensitivity_body_term.rst).
+     - vco_curve (cm_counts_per_mv) at every corner, and make ring-cm. The cause is found and the finding closed; the figure stays about one count per mV, see the note.
    * - R9
      - A beta-multiplier bias moves the trimmed count by hundreds of counts over 0 to 70 C.
      - major
@@ -137,7 +137,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
    * - R23
      - A fixed offset below the inputs leaves the sink no headroom at 1.62 V.
      - blocker
-     - The loop holds the node average at (vip + vin)/2 - VDD/2 plus an offset made from a regular-threshold diode less a quarter of a replica stage's NMOS voltage, so the ring sits at the same place at every supply.
+     - The loop holds the node average at (vip + vin)/2 - VDD/2 plus an offset made from a regular-threshold diode less 3/8 of a replica stage's NMOS voltage, so the ring sits at the same place at every supply.
      - cm_step and convert at ss_cold, vco_curve (bot_v, cm_counts_per_mv)
    * - R24
      - An NMOS-input OTA has no tail voltage with its inputs near 0.5 V.
@@ -158,7 +158,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - The zero-input count followed the input common mode by about one count per mV.
      - major
      - Unity tracking of the inputs' common mode (R23).
-     - vco_curve prints cm_counts_per_mv at every corner. It still reads about -1.05 counts per mV at tt, so the remaining term is not the inversion term alone. The cause stays open in signoff/pending (r8_cm_sensitivity).
+     - vco_curve prints cm_counts_per_mv at every corner, make ring-cm. It still reads about -1.05 counts per mV at tt. make ring-cm shows the ring following its inputs one for one still gives -1.03 counts per mV: the remaining term is the varactors' wells on VDD, which the ring cannot follow (doc/failures/cm_sensitivity_body_term.rst).
    * - R28
      - The corners and the mismatch used the whole coarse range.
      - major
@@ -167,12 +167,12 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
    * - R29
      - A fixed ring common mode lets V(bot) rise at ff_hot.
      - blocker
-     - The offset falls with a quarter of a replica stage's NMOS voltage, and a quarter of V(bot) is fed back into the reference.
+     - The offset falls with 3/8 of a replica stage's NMOS voltage, and a quarter of V(bot) is fed back into the reference. With a quarter, V(bot) sat at 0.118 V at ss_cold against 0.103 V at ff_hot; 3/8 puts both near 0.10 V (doc/law.rst, attempt 5).
      - vco_curve prints bot_v and the excursion at every corner
    * - R30
      - The full-scale answer at ss_cold and 1.62 V has little margin.
      - major
-     - V(bot) near 0.11 V at ss_cold. The ring law at 0.45 V and 1.62 V is 3.4 to 4.0% with ideal supplies (make ring-law).
+     - V(bot) near 0.10 V at ss_cold (attempt 5 in doc/law.rst). The ring law at 0.45 V and 1.62 V is 3.5 to 4.0% with ideal supplies (make ring-law).
      - convert at ss_cold prints the count of the -0.45 V window
    * - R31
      - convert's separate trim deck moved f0 by more than the zero answer allows.

@@ -15,7 +15,7 @@ fractional change of frequency when the varactors hold all of the node.
 and ss (0 C), both at 1.8 V. The gate of one pair (W = 10 um each) is ramped
 between a low and a high level with the source and drain on 0.9 V +- Vdiff/2,
 and the gate charge is integrated over the falling ramp. The table below is
-from the run of ``make varactor-cv`` on the schematic of revision @REV@ (no
+from the run of ``make varactor-cv`` on the schematic of revision 523482a (no
 ring). The excursion is scaled to 64 MHz with the varactors at 85% of the
 node.
 
@@ -141,7 +141,7 @@ their PMOS wells on top (nfet_01v8_lvt W 2 um L 0.15 um, pfet_01v8_lvt W 6 um
 L 0.35 um) and pfet_01v8 varactors of W = 120 um and L = 0.18 um, two a node.
 ``make ring-law`` runs it with an ideal current at top and V(bot) held by a
 source, with 8 fF more on each node for the sense branches and the restorer.
-The table below is from that run on the schematic of revision @REV@.
+The table below is from that run on the schematic of revision 523482a.
 
 .. list-table:: Ring with an ideal top current and V(bot) held by a source
    :header-rows: 1
@@ -281,7 +281,7 @@ below.
    * - Ring current at 64 MHz
      - about 26 uA at tt, 28 uA at ss_cold, 24 uA at ff_hot
    * - V(bot)
-     - 0.12 V at tt and ff_hot, 0.10 to 0.11 V at ss_cold
+     - about 0.11 V at tt and 0.10 V at ss_cold and ff_hot (probe below)
    * - V(top)
      - about 0.88 V at tt and 0.95 V at ss_cold
    * - Ring common mode
@@ -293,7 +293,8 @@ below.
 The excursion row asks for 2.1 MHz from 0 to 0.4 V at every corner at 1.8 V.
 The design value is 2.6 MHz at ss_cold on the schematic, so that the drawn
 core keeps 2.1 MHz. The first build missed the row at tt and ss_cold after
-three attempts, and the present ring is the fourth.
+three attempts. The fourth attempt is the present ring, and the fifth moves
+its low level at the slow corner.
 
 .. list-table:: Attempts
    :header-rows: 1
@@ -312,7 +313,57 @@ three attempts, and the present ring is the fourth.
      - 2.02 MHz at tt, 1.61 MHz at ss_cold and 2.26 MHz at ff_hot on the whole core (vco_curve, schematic, CI run of a30c719)
    * - 4
      - Low-threshold ring of about 0.75 V at tt, V(bot) held near 0.12 V, target 64 MHz
-     - @ATTEMPT4@
+     - 3.03 MHz at tt (V(bot) 0.122 V), 2.36 MHz at ss_cold (0.117 V) and 3.92 MHz at ff_hot (0.100 V), vco_curve at revision f000825 (schematic, signoff sim at each corner). The row is met, the design value is not. convert at ss_cold (1.62 V) read magnitude 120 at -0.45 V, one code error.
+   * - 5
+     - The common-mode loop subtracts 3/8 of the replica stage's NMOS voltage instead of a quarter and its reference diode narrows from 3 to 1.3 um, so V(bot) falls at ss_cold and stays at ff_hot
+     - 2.55 MHz at ss_cold, vco_curve at revision a9ff95c (schematic, signoff sim). The other corners are in the whole-core table below.
+
+The fifth attempt was chosen with a probe that is not committed: the whole
+core at a fixed trim code (tt 16/5, ss_cold 18/10, ff_hot 3/0, the codes of
+the fourth attempt's vco_curve runs) for 9 us, with the differential input
+stepped from 0 to 0.4 V or 0.45 V at 5 us, reading the frequency over
+80 periods and V(bot) over 1.4 us before the step. It was run on the
+schematic of revision f000825 and of the change that became a9ff95c.
+
+.. list-table:: Fixed-code probe of the whole core, before and after the fifth attempt
+   :header-rows: 1
+
+   * - Corner
+     - V(bot) before (V)
+     - V(bot) after (V)
+     - drop from 0 to 0.4 V before (MHz)
+     - after (MHz)
+   * - tt, 27 C, 1.8 V
+     - 0.123
+     - 0.114
+     - 3.05
+     - 3.17
+   * - ss, 0 C, 1.8 V
+     - 0.118
+     - 0.103
+     - 2.51
+     - 2.71
+   * - ff, 70 C, 1.8 V
+     - 0.103
+     - 0.104
+     - 3.78
+     - 3.79
+   * - ss, 0 C, 1.62 V, 0 to 0.45 V
+     - 0.119
+     - 0.103
+     - 1.98
+     - 2.21
+
+A narrower reference diode alone (W = 1 um, a quarter of the replica)
+raised V(bot) by 65 to 100 mV, most at ss_cold, which showed that the
+diode's level moves more at the slow corner and that the replica share
+sets the slope. The fifth attempt therefore takes 3/8 of the replica and
+narrows the diode only enough to hold ff_hot in place. V(bot) now sits at
+the floor of the plan's 0.10 to 0.14 V band at ss_cold and ff_hot, which
+keeps the sinks their headroom, so
+the design value's last 2% at ss_cold would have to come from the
+varactor share, which this revision does not change. The 2.6 MHz design
+value stays a recorded miss at 2.55 MHz, listed in signoff/pending.
 
 4. Whole core
 =============
