@@ -172,7 +172,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
    * - R30
      - The full-scale answer at ss_cold and 1.62 V has little margin.
      - major
-     - V(bot) near 0.10 V at ss_cold (attempt 5 in doc/law.rst). The ring law at 0.45 V and 1.62 V is 3.5 to 4.0% with ideal supplies (make ring-law).
+     - V(bot) near 0.10 V at ss_cold (attempt 5 in doc/law.rst). The ring law at 0.45 V and 1.62 V is 3.95% with V(bot) at 0.10 V and 3.49% at 0.12 V with ideal supplies (make ring-law).
      - convert at ss_cold prints the count of the -0.45 V window
    * - R31
      - convert's separate trim deck moved f0 by more than the zero answer allows.
