@@ -97,10 +97,13 @@ crossings: build
 trim-reach: build
 	@mkdir -p $(BUILD)/records
 	@for corner in $(REACH_CORNERS); do \
-	  signoff sim $(RECORDS) reach --corner $$corner --samples 10 \
+	  signoff sim $(RECORDS) reach --corner $$corner --samples 10 --out $(BUILD)/records/reach_$$corner \
 	    > $(BUILD)/records/reach_$$corner.log 2>&1 || exit 1; \
 	done
 	@grep -h -E 'coarse_estimate|reach_with_spares|untrimmed_error_pct' $(BUILD)/records/reach_*.log
+	@for corner in $(REACH_CORNERS); do \
+	  grep -H -E '^coarse_estimate' $(BUILD)/records/reach_$$corner/spec/reach/*/command.log; \
+	done
 
 clean:
 	rm -rf $(BUILD)
