@@ -138,8 +138,8 @@ xldr   load_ref   load_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=3
 * reference side, tripled and turned up
 xmr    flip       load_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=3   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 xflip  flip       flip       vdd     vdd     sky130_fd_pr__pfet_01v8     w=3 l=3   ad=0.87 as=0.87 pd=6.58 ps=6.58
-* bias from four sink cells, so the balance point follows I_main
-xbn    bias_p     sink_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+* bias from three sink cells, so the balance point follows I_main
+xbn    bias_p     sink_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=2   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 xbp    bias_p     bias_p     vdd     vdd     sky130_fd_pr__pfet_01v8     w=2 l=3   ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tripled difference and bias into the output diode
 xfo    drive      flip       vdd     vdd     sky130_fd_pr__pfet_01v8     w=3 l=3   ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -159,13 +159,13 @@ xsteer bot        drive      vss     vss     sky130_fd_pr__nfet_01v8     w=3 l=1
 * ---------------------------------------------------------------------------
 * Copy of the trim source
 * ---------------------------------------------------------------------------
-* One cell is W = 1 um, L = 2 um. The diode has 7 cells at I_main/20, so a
-* cell at the 0.12 V that bot leaves it carries 0.91/140 of I_main, in
-* moderate inversion. Two cells copy one coarse LSB (1.5% of I_main) at
-* 0.87, and 132 cells copy the main leg, so the fixed sink takes about 83%
-* of the top current at coarse 15 and fine 16.
+* One cell is W = 1 um, L = 2 um. The diode has 7 cells at I_main/14, so a
+* cell at the 0.10 to 0.12 V that bot leaves it carries about 0.91/100 of
+* I_main, in moderate inversion. Two cells copy one coarse LSB (2.1% of
+* I_main) at 0.86, and 94 cells copy the main leg, so the fixed sink
+* takes about 83% of the top current at every code.
 xsrd   sink_ref   sink_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7   mult=7
-xmain  bot        sink_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=132 mult=132
+xmain  bot        sink_ref   vss     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=94  mult=94
 xc4    bot        sink_ref   cs4     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32  mult=32
 xc3    bot        sink_ref   cs3     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16  mult=16
 xc2    bot        sink_ref   cs2     vss     sky130_fd_pr__nfet_01v8     w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8   mult=8

@@ -8,38 +8,43 @@
 * ---------------------------------------------------------------------------
 * Local reference
 * ---------------------------------------------------------------------------
-* Every leg is built from one W = 0.8 um, L = 4.8 um cell at about 315 nA,
+* Every leg is built from one W = 0.8 um, L = 4.8 um cell at about 395 nA,
 * a short cell so that the vbl diode settles in about 0.1 us. A cell
 * matches to about 2.3%, so the MSB step keeps a 3-sigma error near a
 * third of an LSB, inside the fine range.
 * xmru copies the long vbp diode of bias_gen. The NMOS pair runs near
 * weak inversion because vbl falls to about 0.4 V at ss and 0 C, so it
-* is matched by area. xmrm is 1.5% wider than xmrn to centre code 16/16
-* on 26 uA at tt.
+* is matched by area. xmrm has five devices 1.5% wider than xmrn's four,
+* so vbl carries 1.27 times the reference and tt trims near coarse 18.
+* With four (1.015 times) and a 66-cell main leg, ten mismatch samples at
+* ff_hot reached down to coarse 0.6 (make trim-reach).
 xmru       rn      vbp     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.3 l=8 ad=0.667 as=0.667 pd=5.18 ps=5.18 m=4 mult=4
 xmrn       rn      rn      vss     vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-xmrm       vbl     rn      vss     vss  sky130_fd_pr__nfet_01v8 w=4.06 l=8 ad=1.18 as=1.18 pd=8.7 ps=8.7 m=4 mult=4
+xmrm       vbl     rn      vss     vss  sky130_fd_pr__nfet_01v8 w=4.06 l=8 ad=1.18 as=1.18 pd=8.7 ps=8.7 m=5 mult=5
 xmrd       vbl     vbl     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.8 l=4.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=8 mult=8
 
 * ---------------------------------------------------------------------------
 * Fine sub-reference
 * ---------------------------------------------------------------------------
-* One cell into a diode of 20 cells, so a fine cell carries 1/20 of a
-* coarse cell. The fine diode and legs only match each other, so they
+* One cell into a diode of 25 cells, so a fine cell carries 1/25 of a
+* coarse cell, about 0.06% of the top current, and 32 of them span 1.3
+* coarse steps. The fine diode and legs only match each other, so they
 * use a small cell. Long fine cells took about 3 us to pull vbf down
-* from vdd at start-up with this 315 nA.
+* from vdd at start-up with 315 nA.
 xmfu       fn      vbl     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.8 l=4.8 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xmfn       fn      fn      vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmfm       vbf     fn      vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmfd       vbf     vbf     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20 mult=20
+xmfd       vbf     vbf     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=25 mult=25
 
 * ---------------------------------------------------------------------------
 * Main leg and sink reference
 * ---------------------------------------------------------------------------
-* One coarse LSB cell is 1.52% of the main leg.
-xmmain     top     vbl     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.8 l=4.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=66 mult=66
-* I_main/20 for the common-mode loop, 3 devices of 0.95/0.8 of a cell each
-* in the same W bin.
+* One coarse LSB cell is 2.1% of the main leg and about 1.9% of the top
+* current at tt, so that 27 codes between the two spares at either end
+* hold ss_cold and ff_hot with three-sigma mismatch.
+xmmain     top     vbl     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.8 l=4.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=47 mult=47
+* About 3.3 cells, I_main/14, for the common-mode loop: 3 devices of
+* 0.95/0.8 of a cell each in the same W bin.
 xmsink     sink_ref vbl     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.95 l=4.8 ad=0.275 as=0.275 pd=2.48 ps=2.48 m=3 mult=3
 
 * ---------------------------------------------------------------------------
