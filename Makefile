@@ -78,7 +78,7 @@ ring-step:
 # ---------------------------------------------------------------------------
 # Short benches at the crossings of the ranges, and the coarse reach of ten
 # mismatch samples at the two extremes, from a configuration with no rows.
-# A bench's corners run one after another, because they share its folder.
+# Each bench and corner runs in its own folder, all nine at once.
 RECORDS          := benches/crossings/crossings.toml
 CROSSINGS        := ss_cold_low_passives ff_hot_low_supply ff_hot_high_passives
 CROSSING_BENCHES := startup cm_step trim
@@ -87,10 +87,11 @@ REACH_CORNERS    := ss_cold ff_hot
 crossings: build
 	@mkdir -p $(BUILD)/records
 	@for bench in $(CROSSING_BENCHES); do \
-	  ( for corner in $(CROSSINGS); do \
-	      signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 \
-	        > $(BUILD)/records/crossing_$${bench}_$$corner.log 2>&1; \
-	    done ) & \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 -j 1 \
+	      --out $(BUILD)/records/crossing_$${bench}_$$corner \
+	      > $(BUILD)/records/crossing_$${bench}_$$corner.log 2>&1 & \
+	  done; \
 	done; wait
 	@grep -h -E '^[a-z_]+ [a-z_]+.*: ' $(BUILD)/records/crossing_*.log
 
