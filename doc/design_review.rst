@@ -162,8 +162,8 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
    * - R28
      - The corners and the mismatch used the whole coarse range.
      - major
-     - Every mirror enlarged (trim_source_weak_mirrors.rst), and bias_gen made to follow the ring over process (bias_gen_process_tracking.rst).
-     - trim prints its codes at every corner and sample, make trim-reach at ss_cold and ff_hot with 10 samples
+     - Every mirror enlarged (trim_source_weak_mirrors.rst), bias_gen made to follow the ring over process (bias_gen_process_tracking.rst), and the coarse step widened by a quarter and centred near coarse 18 at tt (trim_source_coarse_reach.rst). The resistor corner run against the MOS corner is still out of range (bias_gen_resistor_crossing.rst, pending).
+     - trim prints its codes at every corner and sample, make trim-reach at ss_cold and ff_hot with 10 samples, make crossings
    * - R29
      - A fixed ring common mode lets V(bot) rise at ff_hot.
      - blocker

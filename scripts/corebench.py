@@ -508,6 +508,11 @@ CONVERT_WINDOWS = [("zero", 0.0), ("positive", 0.3), ("full_negative", -0.45)]
 OUTPUT_BITS = ([f"code{bit}" for bit in range(7, -1, -1)]
                + [f"count{bit}" for bit in range(12, -1, -1)] + ["valid"])
 COSIM_IMAGE = ROOT / "build" / "logic" / "dayspike_cosim.vvp"
+# ngspice lowercases the deck, sim_args too, so a checkout whose path holds
+# a capital letter lost the logic: every window read count 0. The deck names
+# a link in its own folder, where ngspice runs, by a lowercase name.
+COSIM_LINK = "dayspike_cosim.vvp"
+COSIM_FAILED = re.compile(r"(?mi)unable to open input file|mismatched XSPICE/co-simulator")
 
 
 def bits_of(value, width):
@@ -544,7 +549,7 @@ def cosim_logic(vdd):
 aadc [{' '.join(inputs)}] [{digital_in}] bridge_in
 .model bridge_in adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=10p fall_delay=10p
 alogic [{digital_in}] [{digital_out}] logic_model
-.model logic_model d_cosim simulation="ivlng" sim_args=["{COSIM_IMAGE}"]
+.model logic_model d_cosim simulation="ivlng" sim_args=["{COSIM_LINK}"]
 adac [{digital_out}] [{' '.join(OUTPUT_BITS)}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd:.4g} t_rise=10p t_fall=10p
 """
@@ -574,6 +579,10 @@ def read_outputs(output, label):
 def bench_convert(env):
     if not COSIM_IMAGE.exists():
         raise BenchError(f"{COSIM_IMAGE} is missing: run make logic-cosim")
+    link = env["dir"] / COSIM_LINK
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(COSIM_IMAGE.resolve())
     inputs, controls, captures = convert_stimulus(env["vdd"])
     body = testbench(inputs, controls, **SEARCH_START)
     body += cosim_logic(env["vdd"])
@@ -593,6 +602,9 @@ def bench_convert(env):
                f"{measures}\n"
                f"wrdata {wave} v(ring_clk)\n")
     output = run_ngspice(env["dir"], "convert", deck(env, "conversion", body, control))
+    failed = COSIM_FAILED.search(output)
+    if failed:
+        raise BenchError(f"the logic did not load in d_cosim: {failed.group(0)}")
     rows = parse_steps(output)
     print_trim(*choose_trim(rows), rows)
     time, values = measure.read_wrdata(wave, 1)
