@@ -306,7 +306,10 @@ def print_trim(coarse, fine, freq, rows):
 # Benches
 # ---------------------------------------------------------------------------
 def bench_trim(env):
-    coarse, fine, freq, rows = run_trim(env, FULL_MEASURE_S)
+    # The steps are timed over 1 us, as in the short search of vco_curve and
+    # convert, and only the two final codes over 5 us. With 5 us steps the
+    # search took 69 us of the core and the 13 trim runs set CI's wall time.
+    coarse, fine, freq, rows = run_trim(env, SHORT_MEASURE_S)
     print_trim(coarse, fine, freq, rows)
     print_figure("f0_error_khz", (freq - TARGET_HZ) / 1e3)
 
