@@ -76,7 +76,11 @@ cprobe3 ringcm 0 2p
 * law by about 1.2 points, and the proportional loop already leaves some
 * 20 mV of code-dependent error. overshoot_pct takes the larger of the
 * excursion past the final value and any excursion against the step, past
-* the starting value, so that a switching glitch counts as well.
+* the starting value, so that a switching glitch counts as well. A code
+* step is a disturbance to the loop, whose reference does not move, so the
+* peak distance from the starting value counts too, against the 100 mV
+* scale: a loop that lets the common mode run off after the step has no
+* overshoot past its own final value, but it does not hold.
 .control
 set num_threads=1
 option nopage
@@ -111,7 +115,8 @@ let after = (time gt tc) and (time lt tf)
 let direction = step_coarse/(abs(step_coarse) + 1e-12)
 let past_final = vecmax(after*(cm - cm_coarse)*direction)
 let against_step = vecmax(after*(cm_start - cm)*direction)
-let overshoot_pct = 100*max(0, max(past_final, against_step))/scale_coarse
+let deviation = vecmax(after*abs(cm - cm_start))
+let overshoot_pct = 100*max(max(0, max(past_final, against_step))/scale_coarse, deviation/0.1)
 
 let outside = (time gt tc) and (time lt tf) and (abs(cm - cm_coarse) gt 0.01*scale_coarse)
 let settle_coarse_us = 1e6*max(0, vecmax(time*outside) - tc)
