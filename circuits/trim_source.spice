@@ -39,7 +39,7 @@ xmfd       vbf     vbf     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.1
 * ---------------------------------------------------------------------------
 * Main leg and sink reference
 * ---------------------------------------------------------------------------
-* One coarse LSB cell is 2.1% of the main leg and about 1.9% of the top
+* One coarse LSB cell is 2.1% of the main leg and about 1.5% of the top
 * current at tt, so that 27 codes between the two spares at either end
 * hold ss_cold and ff_hot with three-sigma mismatch.
 xmmain     top     vbl     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.8 l=4.8 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=47 mult=47

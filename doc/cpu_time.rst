@@ -12,7 +12,7 @@ because of the XSPICE bridges, which doubled the time points
 
 The table below gives each bench's CPU time per run beside the
 architecture's budget. The measured column is the cpu_s figure that the
-command benches print, from the CI run of revision a30c719, with eight runs
+command benches print, from the CI run of revision 5540135, with eight runs
 sharing the machine's eight cores. The deck benches print no CPU time and
 were not timed again, so their figures are the first build's estimates.
 
@@ -24,25 +24,25 @@ were not timed again, so their figures are the first build's estimates.
      - Budget
      - Measured
    * - vco_curve
-     - 44.5 us search, 45 us curve, one transient
+     - 73.7 us, the short search's 29 us and 45 us of curve, one transient
      - 10 min
-     - 614 to 663 s
+     - 659 to 682 s
    * - trim
-     - 87 us search with 5 us steps
+     - 29 us search, 1 us steps and 5 us on the two final codes
      - 9 min
-     - 560 to 621 s
+     - 260 to 283 s over its 13 runs
    * - trim_drift (each temperature)
-     - 44.5 us search, 13 us at temperature
+     - 29 us search at 27 C, 8 us at temperature
      - 4 min
-     - 400 s
+     - 348 to 350 s
    * - convert
-     - 44.5 us search and 190 us of windows, one transient with the logic
+     - 219.6 us, the short search and four windows, one transient with the logic
      - 45 min
-     - 1575 to 1815 s, against 3172 s for the first build's bench at tt in a signoff sim run
+     - 1987 to 2238 s
    * - power
      - 3 us core, 0.2 us logic on cells
      - 3 min
-     - 220 s
+     - 201 s
    * - comparator (one sample)
      - short
      - 10 s
@@ -56,8 +56,17 @@ were not timed again, so their figures are the first build's estimates.
      - 4 min
      - about 5 min (first build)
 
-signoff starts the function rows first, so the three convert runs set the
-floor of the wall time at about 30 minutes. The sum of all runs, with the
-ten trim samples and the planted fault's three cm_step runs, is about
-330 CPU minutes, about 41 minutes on eight cores. The CI run of a30c719
-took 2,282 s of wall time, which .ci/run prints.
+Until revision c2336f4 the trim bench timed every step over 5 us, a 69 us
+transient of about 750 s (745 to 773 s at the three corners on the
+circuits of 8d0efb8), and its 13 runs then set CI's wall time with the
+three convert runs. From revision a654fca it times its steps over 1 us, as
+the short search of vco_curve and convert does, and only its two final
+codes over 5 us, whose nearer gives f0_error_khz. At tt both searches chose
+coarse 18 and fine 19, the short one in 292 s (signoff sim trim,
+schematic).
+
+signoff starts the function rows first, so the three convert runs, at
+about 37 CPU minutes each, set the floor of the wall time. The CI run of
+5540135 took 2,395 s of wall time, which .ci/run prints, against the
+60 minutes that CI is held to and the 30-minute aim, which convert alone
+rules out.

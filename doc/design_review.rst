@@ -37,7 +37,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
    * - R3
      - Keeping a bit while the frequency is below target lands one fine step low, and fine held at mid-range leaves gaps at the MSB carry.
      - major
-     - Coarse decided with fine at 0, fine range 2.56% against a 1.5% coarse step, and the found code compared with the one above it.
+     - Coarse decided with fine at 0, fine range about 1.95% of the top current against a 1.52% coarse step at tt, and the found code compared with the one above it.
      - trim at three corners and 10 mismatch samples
    * - R4
      - code_errors only compared two counts, so a ring with no law or no trim scored zero.
@@ -158,7 +158,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - The zero-input count followed the input common mode by about one count per mV.
      - major
      - Unity tracking of the inputs' common mode (R23).
-     - vco_curve prints cm_counts_per_mv at every corner, make ring-cm. It still reads about -1.05 counts per mV at tt. make ring-cm shows the ring following its inputs one for one still gives -1.03 counts per mV: the remaining term is the varactors' wells on VDD, which the ring cannot follow (doc/failures/cm_sensitivity_body_term.rst).
+     - vco_curve prints cm_counts_per_mv at every corner, make ring-cm. It read -1.06, -1.14 and -0.89 counts per mV at tt, ss_cold and ff_hot in the CI run of 5540135. make ring-cm shows the ring following its inputs one for one still gives -1.03 counts per mV: the remaining term is the varactors' wells on VDD, which the ring cannot follow (doc/failures/cm_sensitivity_body_term.rst).
    * - R28
      - The corners and the mismatch used the whole coarse range.
      - major
@@ -182,7 +182,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
    * - R32
      - The trim and convert runs outgrow the CPU budget at 64 MHz.
      - major
-     - No hold after the search, the function rows first, and shorter settling waits now that the trim source settles in about 0.1 us.
+     - No hold after the search, the function rows first, shorter settling waits now that the trim source settles in about 0.1 us, and the trim's steps timed over 1 us with only its two final codes over 5 us (doc/cpu_time.rst).
      - .ci/run prints its wall time, doc/cpu_time.rst
    * - R33
      - The flow's clock misses the half-cycle paths of the falling-edge capture.

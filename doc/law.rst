@@ -368,4 +368,57 @@ value stays a recorded miss at 2.55 MHz, listed in signoff/pending.
 4. Whole core
 =============
 
-@WHOLE@
+The whole core's curve after trim, from vco_curve in the run of .ci/run
+on a clean clone of revision 5540135 (schematic, 1.8 V, each corner's
+temperature).
+
+.. list-table:: Whole core, vco_curve
+   :header-rows: 1
+
+   * - Corner
+     - trim code
+     - V(bot) (V)
+     - V(top) (V)
+     - excursion at 0.4 V (MHz)
+     - full scale at 0.45 V (codes)
+     - zero-code width (mV)
+     - width ratio
+     - counts per mV of input common mode
+   * - tt, 27 C
+     - 18/19
+     - 0.116
+     - 0.875
+     - 3.098
+     - 241.7
+     - 28.3
+     - 21.7
+     - -1.06
+   * - ss_cold, 0 C
+     - 20/12
+     - 0.104
+     - 0.950
+     - 2.531
+     - 199.3
+     - 32.2
+     - 22.9
+     - -1.14
+   * - ff_hot, 70 C
+     - 8/1
+     - 0.103
+     - 0.753
+     - 3.887
+     - 301.5
+     - 24.8
+     - 21.1
+     - -0.89
+
+The excursion row is met at every corner, with 20% to spare at ss_cold.
+Against the ideal ring of section 2 at the same V(bot), interpolated in its
+table (3.61, 2.97 and 4.22 MHz), the whole core keeps 86% of the law at tt
+and ss_cold and 92% at ff_hot. The rest was not taken apart here; the
+candidates are the sense branches and the restorer's load beyond the 8 fF
+of the ideal bench, and the rise of V(bot) with the input (about 2 mV at
+0.4 V at ss_cold in the fixed-code probe).
+At ss_cold and 1.62 V the conversion read 130 counts below the target at
+-0.45 V, three counts more than the full-scale code needs (convert, same
+run).

@@ -33,49 +33,65 @@ steps.
 
 Every figure below comes from a transistor-level schematic simulation (no
 layout is drawn yet) in the run of `.ci/run` on a clean clone of revision
-a30c719, made on 2026-12-23, which ended SIGNOFF OPEN with 64 unit tests
-passed in 2,282 s of wall time. Later revisions changed only documents.
-Rows marked open stand in signoff/pending.
+5540135, made on 2026-12-23, which ended SIGNOFF OPEN with 68 unit tests
+passed in 2,395 s of wall time. Later revisions changed only documents and
+comments.
+Rows marked open stand in signoff/pending, with the parts not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code errors in the conversion | 0 | 0 | 1 | 0 | met at tt, open at ss_cold |
-| Excursion, 0 to 0.4 V at 1.8 V (MHz) | at least 2.1 | 2.016 | 1.603 | 2.236 | open, law too weak |
-| Zero-code over full-scale width | at least 16 at tt | 19.5 | 19.5 | 19.7 | met |
-| Trimmed zero-input error, 1.8 V, 27 C (kHz) | within 32 | -5.1 | +4.5 | +11.7 | met |
-| Trimmed error, 10 mismatch samples at tt (kHz) | within 32 | -11.0 to +9.9 | | | met |
-| Trimmed count drift, 0 and 70 C (counts) | within 20, stretch | -30.4, +19.7 | | | stretch, missed |
-| Comparator offset, 3 sigma of 20 samples (mV) | within 25 | 5.5 | | | met |
-| Supply power at zero input (uW) | at most 200 | 130.1 | | | met |
-| Common-mode step overshoot (%) | at most 20 | 12.4 | 3.9 | 19.3 | met |
-| Bias start-up (us) | at most 50 | 8.9 | 9.1 | 8.8 | met |
-| Clock start-up (us) | at most 50 | 19.6 | 20.7 | 16.6 | met |
+| Code errors in the conversion | 0 | 0 | 0 | 0 | met |
+| Excursion, 0 to 0.4 V at 1.8 V (MHz) | at least 2.1 | 3.098 | 2.531 | 3.887 | met; 2.6 MHz design value at ss_cold open |
+| Zero-code over full-scale width | at least 16 at tt, 20 stretch | 21.7 | 22.9 | 21.1 | met |
+| Trimmed zero-input error, 1.8 V, 27 C (kHz) | within 32 | +12.6 | -10.8 | -1.4 | met |
+| Trimmed error, 10 mismatch samples at tt (kHz) | within 32 | -14.0 to +7.2 | | | met |
+| Trimmed count drift, 0 and 70 C (counts) | within 20, stretch | -34.0, +28.4 | | | stretch, missed |
+| Comparator offset, 3 sigma of 20 samples (mV) | within 25 | -4.9 to +4.2 | | | met |
+| Supply power at zero input (uW) | at most 200 | 153.5 | | | met |
+| Common-mode step, peak against 100 mV or the step (%) | at most 20 | 1.69 | 1.54 | 1.43 | met |
+| Bias start-up (us) | at most 50 | 8.26 | 9.35 | 7.29 | met |
+| Clock start-up (us) | at most 50 | 15.31 | 16.24 | 14.14 | met |
 | Model rows, logic bench, flow | | | | | open, not built |
 
-At tt the conversion read counts 3200, 3127 and 3043 for 0, +0.3 and
--0.45 V (magnitudes 0, 73 and 127). At ss_cold (1.62 V, 0 C) the trim ends
-at coarse 31 and fine 32 below the target, so the zero window reads 127.
-At ff_hot (1.98 V, 70 C) the trim ends at coarse 0 and fine 0 about
-13 counts above the target, which the zero answer allows, because a count
-above the target reads magnitude 0. The trims at 1.8 V and 27 C landed on
-coarse 17 (tt), 28 (ss) and 5 (ff), and the ten mismatch samples on coarse
-7 to 29, which leaves too little range for the corners (architecture
-finding R28, for the next revision). vco_curve read -1.10, -0.98 and -1.12
-counts per mV of input common mode at the three corners.
+The ring runs at 64 MHz, so the zero-input target is 4000 counts a
+62.5 us window. At tt the conversion read counts 4001, 3889 and 3759 for
+0, +0.3 and -0.45 V (magnitudes 0, 111 and 127); at ss_cold (1.62 V, 0 C)
+4001, 3946 and 3870 (0, 54 and 127, three counts inside full scale); at
+ff_hot (1.98 V, 70 C) 4000, 3827 and 3645. The trim at 1.8 V and 27 C landed
+on coarse 18 (tt), 20 (ss) and 11 (ff), and the ten mismatch samples at tt
+on coarse 17 to 21. Ten mismatch samples at each locked extreme keep two
+coarse codes to spare at three sigma (the reach bench as make trim-reach
+runs it, on the circuits of revision 8d0efb8, recorded in
+doc/failures/trim_source_coarse_reach.rst). vco_curve read V(bot) of
+0.116, 0.104 and 0.103 V, V(top) of 0.875, 0.950 and 0.753 V, and -1.06,
+-1.14 and -0.89 counts per mV of input common mode at the three corners.
 
-The ring's common mode departs from the specification's VDD/2. The loop
-holds it at 0.86 of the inputs' common mode (0.775 V at 1.8 V), because
-with the nodes averaging VDD/2 the low level cannot fall below about 0.25 V
-without taking the top source's headroom. The law at 0.4 V is then 2.5%,
-against 3.8% with the common mode at 0.775 V (make ring-law at tt,
-schematic, recorded in doc/law.rst). The ring still follows the inputs' common mode, with a gain
-of 0.86.
+The ring's common mode departs from the specification's VDD/2. The
+common-mode loop holds the node average at the inputs' midpoint less VDD/2
+plus an offset that tracks a replica ring stage, so the low level V(bot)
+stays near 0.10 to 0.12 V at every corner and the ring follows the inputs'
+common mode one for one. cm_step read the node average at 0.532 V at tt,
+0.545 V at ss_cold and 0.519 V at ff_hot with the inputs at VDD/2. The
+varactors' law lives at the bottom of the swing: with the low level at
+0.10 V instead of 0.14 V the ring's law at 0.4 V is 4.7% against 3.8% at
+ss and 0 C (make ring-law, ideal supplies, recorded in doc/law.rst), and a
+ring centred at VDD/2 could not hold a low level under about 0.25 V. What
+remains of the common-mode sensitivity is the varactors' wells on VDD
+(doc/failures/cm_sensitivity_body_term.rst).
 
-The power figure is the core at the nominal trim code (about 100 uW) plus the
+The power figure is the core at its trimmed code (116.8 uW) plus the
 synthesized logic on kit standard cells, simulated apart and clocked at
-the core's own ring frequency with 1 ns edges (about 30 uW). The law
-measurement and its three attempts are in doc/law.rst, and the common-mode
-sensitivity is an open finding in doc/design_review.rst.
+the core's own ring frequency with 1 ns edges (36.7 uW). The law
+measurement and its five attempts are in doc/law.rst, the crossings of the
+ranges in doc/crossings.rst, and the design review's findings in
+doc/design_review.rst.
+
+Still open beside the unbuilt parts (signoff/pending): the trim does not
+reach the resistor corner run against the MOS corner (ff, 70 C, 1.98 V with
+high resistors ends 5.4 MHz slow at the top code), the excursion at
+ss_cold is 2.53 MHz against the 2.6 MHz design value, cm_loop and bias_gen
+draw more than their current budgets, and V(bot) spreads by about 25 mV
+sigma under mismatch.
 
 ## 3. Use
 
