@@ -93,6 +93,12 @@ crossings: build
 	      > $(BUILD)/records/crossing_$${bench}_$$corner.log 2>&1 & \
 	  done; \
 	done; wait
+	@for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    grep -q -E "^$$bench $$corner: " $(BUILD)/records/crossing_$${bench}_$$corner.log || \
+	      { echo "crossings: $$bench at $$corner printed no figures"; exit 1; }; \
+	  done; \
+	done
 	@grep -h -E '^[a-z_]+ [a-z_]+.*: ' $(BUILD)/records/crossing_*.log
 
 trim-reach: build

@@ -466,9 +466,11 @@ def bench_vco_curve(env):
 # Reach of the coarse range
 # ---------------------------------------------------------------------------
 # The target must lie between the codes two steps inside either end of the
-# coarse range. Coarse 29 with every fine unit is about coarse 30.6.
+# coarse range. trim_source's fine diode has 25 cells, so 32 fine units are
+# 1.28 coarse steps and coarse 29 with every fine unit is coarse 30.28.
 REACH_CODES = [(2, 0), (16, 16), (29, 32)]
-REACH_TOP_EQUIVALENT = 30.6
+FINE_UNITS_PER_COARSE = 25
+REACH_TOP_EQUIVALENT = REACH_CODES[-1][0] + REACH_CODES[-1][1] / FINE_UNITS_PER_COARSE
 REACH_WINDOW_S = 2e-6
 
 

@@ -2,7 +2,8 @@ Conversion bench: the logic lost in a capitalised path
 ======================================================
 
 A conversion at ss_cold run from a work tree named with a capital letter
-read count 0 and valid 0 in every window, three code errors, while ngspice
+(signoff sim convert, schematic, circuits of revision a9ff95c) read count 0
+and valid 0 in every window, three code errors, while ngspice
 counted 3999, 3945 and 3867 ring periods in the same windows. Its log
 held "Unable to open input file" for the logic image and a warning of 17
 and 22 mismatched co-simulator ports: ngspice lowercases the whole deck,

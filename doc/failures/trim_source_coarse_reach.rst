@@ -32,8 +32,14 @@ that commit) the trim bench landed at coarse 18 (tt), 20 (ss_cold) and 11
 (ff_hot) at 27 C and 1.8 V, and the reach bench with ten samples, as make
 trim-reach runs it, read (schematic):
 
-- ss_cold: 22.7 to 27.0, mean 24.6, sigma 1.25, mean + 3 sigma 28.4.
-- ff_hot: 6.1 to 10.4, mean 8.3, sigma 1.53, mean - 3 sigma 3.8.
+- ss_cold: 22.5 to 26.7, mean 24.4, sigma 1.24, mean + 3 sigma 28.1.
+- ff_hot: 6.1 to 10.3, mean 8.3, sigma 1.51, mean - 3 sigma 3.7.
+
+The bench printed 22.7 to 27.0 and 6.1 to 10.4, because its top code was
+still taken as coarse 30.6, which held for the old fine diode of 20 cells.
+The figures above are recomputed from each sample's printed f_low_mhz and
+f_high_mhz with coarse 29 and every fine unit at 30.28, and the bench now
+derives that code from the fine diode.
 
 Both extremes now keep two codes to spare at three sigma of ten samples.
 The margin is about one code at either end, so the resistor corner, which
