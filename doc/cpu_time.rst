@@ -12,7 +12,7 @@ because of the XSPICE bridges, which doubled the time points
 
 The table below gives each bench's CPU time per run beside the
 architecture's budget. The measured column is the cpu_s figure that the
-command benches print, from the CI run of revision 5540135, with eight runs
+command benches print, from the CI run of revision 50936a3, with eight runs
 sharing the machine's eight cores. The deck benches print no CPU time and
 were not timed again, so their figures are the first build's estimates.
 
@@ -26,23 +26,23 @@ were not timed again, so their figures are the first build's estimates.
    * - vco_curve
      - 73.7 us, the short search's 29 us and 45 us of curve, one transient
      - 10 min
-     - 659 to 682 s
+     - 670 to 702 s
    * - trim
      - 29 us search, 1 us steps and 5 us on the two final codes
      - 9 min
-     - 260 to 283 s over its 13 runs
+     - 264 to 285 s over its 13 runs
    * - trim_drift (each temperature)
      - 29 us search at 27 C, 8 us at temperature
      - 4 min
-     - 348 to 350 s
+     - 365 to 371 s
    * - convert
      - 219.6 us, the short search and four windows, one transient with the logic
      - 45 min
-     - 1987 to 2238 s
+     - 2029 to 2336 s
    * - power
      - 3 us core, 0.2 us logic on cells
      - 3 min
-     - 201 s
+     - 198 s
    * - comparator (one sample)
      - short
      - 10 s
@@ -66,7 +66,7 @@ coarse 18 and fine 19, the short one in 292 s (signoff sim trim,
 schematic).
 
 signoff starts the function rows first, so the three convert runs, at
-about 37 CPU minutes each, set the floor of the wall time. The CI run of
-5540135 took 2,395 s of wall time, which .ci/run prints, against the
+34 to 39 CPU minutes each, set the floor of the wall time. The CI run of
+50936a3 took 2,497 s of wall time, which .ci/run prints, against the
 60 minutes that CI is held to and the 30-minute aim, which convert alone
 rules out.

@@ -158,7 +158,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - The zero-input count followed the input common mode by about one count per mV.
      - major
      - Unity tracking of the inputs' common mode (R23).
-     - vco_curve prints cm_counts_per_mv at every corner, make ring-cm. It read -1.06, -1.14 and -0.89 counts per mV at tt, ss_cold and ff_hot in the CI run of 5540135. make ring-cm shows the ring following its inputs one for one still gives -1.03 counts per mV: the remaining term is the varactors' wells on VDD, which the ring cannot follow (doc/failures/cm_sensitivity_body_term.rst).
+     - vco_curve prints cm_counts_per_mv at every corner, make ring-cm. It read -1.06, -1.14 and -0.89 counts per mV at tt, ss_cold and ff_hot in the CI run of 50936a3. make ring-cm shows the ring following its inputs one for one still gives -1.03 counts per mV: the remaining term is the varactors' wells on VDD, which the ring cannot follow (doc/failures/cm_sensitivity_body_term.rst).
    * - R28
      - The corners and the mismatch used the whole coarse range.
      - major

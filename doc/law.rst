@@ -369,7 +369,7 @@ value stays a recorded miss at 2.55 MHz, listed in signoff/pending.
 =============
 
 The whole core's curve after trim, from vco_curve in the run of .ci/run
-on a clean clone of revision 5540135 (schematic, 1.8 V, each corner's
+on a clean clone of revision 50936a3 (schematic, 1.8 V, each corner's
 temperature).
 
 .. list-table:: Whole core, vco_curve

@@ -33,8 +33,8 @@ steps.
 
 Every figure below comes from a transistor-level schematic simulation (no
 layout is drawn yet) in the run of `.ci/run` on a clean clone of revision
-5540135, made on 2026-12-23, which ended SIGNOFF OPEN with 68 unit tests
-passed in 2,395 s of wall time. Later revisions changed only documents and
+50936a3, made on 2026-12-23, which ended SIGNOFF OPEN with 68 unit tests
+passed in 2,497 s of wall time. Later revisions changed only documents and
 comments.
 Rows marked open stand in signoff/pending, with the parts not built yet.
 
