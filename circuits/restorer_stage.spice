@@ -34,10 +34,4 @@ xrf4  fb3   gate  vss  sky130_fd_pr__res_high_po w=0.35 l=150
 xmp   out   gate  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn   out   gate  vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-cw_gate gate vss 1f
-cw_out  out  vss 1f
-
 .ends restorer_stage

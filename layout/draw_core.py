@@ -1,0 +1,252 @@
+# ===========================================================================
+# draw_core.py  Layout of the ring, restorer stage and loop
+# ===========================================================================
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20), "li": (67, 20),
+    "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "capm": (89, 44), "boundary": (235, 4),
+}
+LABELS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+PINS = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+
+# cut, spacing, enclosure below, enclosure above
+CUTS = {
+    "mcon": (0.17, 0.19, 0.00, 0.06),
+    "via1": (0.15, 0.17, 0.085, 0.085),
+    "via2": (0.20, 0.20, 0.085, 0.065),
+    "via3": (0.20, 0.20, 0.09, 0.065),
+}
+CUT_BETWEEN = ["mcon", "via1", "via2", "via3"]
+
+SD = 0.29        # source/drain strip: contact 0.17 plus 0.06 to each gate
+GRID = 0.005
+
+
+class Layout:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in
+                      list(LAYERS.items()) + [("lbl_" + k, v) for k, v in LABELS.items()]
+                      + [("pin_" + k, v) for k, v in PINS.items()]}
+
+    # -----------------------------------------------------------------------
+    # Shapes
+    # -----------------------------------------------------------------------
+    def box(self, layer, x1, y1, x2, y2):
+        def snap(value):
+            return int(round(value / GRID)) * 5
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.index[layer]).insert(db.Box(snap(x1), snap(y1), snap(x2), snap(y2)))
+        return (x1, y1, x2, y2)
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """Fills a box with square cuts, centred; returns their bounding box."""
+        pitch = size + space
+        nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        x0 = (x1 + x2) / 2 - ((nx - 1) * pitch + size) / 2
+        y0 = (y1 + y2) / 2 - ((ny - 1) * pitch + size) / 2
+        x0, y0 = round(x0 / GRID) * GRID, round(y0 / GRID) * GRID
+        for i in range(nx):
+            for j in range(ny):
+                self.box(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+        return (x0, y0, x0 + (nx - 1) * pitch + size, y0 + (ny - 1) * pitch + size)
+
+    def wire(self, layer, points, width):
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def via(self, x, y, low, high, size=0.0):
+        """Via stack from metal level low to high, centred on (x, y)."""
+        for level in range(METALS.index(low), METALS.index(high)):
+            cut, space, below, above = CUTS[CUT_BETWEEN[level]]
+            half = max(size, cut) / 2
+            self.cuts(CUT_BETWEEN[level], x - half, y - half, x + half, y + half, cut, space)
+            for metal, enclosure in ((METALS[level], below), (METALS[level + 1], above)):
+                pad = max(half + enclosure, 0.16 if metal != "li" else 0.145)
+                if metal == "m3":
+                    pad = max(pad, 0.25)
+                elif metal == "m4":
+                    pad = max(pad, 0.2)
+                self.box(metal, x - pad, y - pad, x + pad, y + pad)
+
+    def label(self, metal, text, x1, y1, x2, y2):
+        self.box("pin_" + metal, x1, y1, x2, y2)
+        for layer in ("pin_" + metal, "lbl_" + metal):
+            self.cell.shapes(self.index[layer]).insert(
+                db.Text(text, db.Trans(int(round((x1 + x2) / 2 * 1000)), int(round((y1 + y2) / 2 * 1000)))))
+
+    # -----------------------------------------------------------------------
+    # Devices
+    # -----------------------------------------------------------------------
+    def mos(self, x, y, kind, w, l, nf=1, vt="", tied=False):
+        """Fingers of W/nf standing upright from (x, y), gate bar on top.
+
+        Even strips are sources and leave downwards to a metal-1 bar;
+        odd strips are drains and meet a metal-2 bar across the diffusion.
+        With tied, every strip goes to the lower bar (a varactor)."""
+        wf = w / nf
+        width = nf * l + (nf + 1) * SD
+        top = y + wf
+        self.box("diff", x, y, x + width, top)
+        self.box("nsdm" if kind == "n" else "psdm", x - 0.125, y - 0.125, x + width + 0.125, top + 0.125)
+        if vt == "lvt":
+            self.box("lvtn", x - 0.18, y - 0.18, x + width + 0.18, top + 0.18)
+
+        # gates and their bar
+        bar_y = top + 0.15
+        gates = [x + SD + i * (l + SD) for i in range(nf)]
+        for gate in gates:
+            self.box("poly", gate, y - 0.13, gate + l, bar_y + 0.37)
+        bar_x1 = min(gates[0], (gates[0] + gates[-1] + l) / 2 - 0.165)
+        bar_x2 = max(gates[-1] + l, (gates[0] + gates[-1] + l) / 2 + 0.165)
+        self.box("poly", bar_x1, bar_y, bar_x2, bar_y + 0.37)
+        contacts = self.cuts("licon", bar_x1 + 0.08, bar_y + 0.1, bar_x2 - 0.08, bar_y + 0.27, 0.17, 0.17)
+        self.box("npc", contacts[0] - 0.1, contacts[1] - 0.1, contacts[2] + 0.1, contacts[3] + 0.1)
+        self.box("li", contacts[0] - 0.08, contacts[1], contacts[2] + 0.08, contacts[3])
+        mcons = self.cuts("mcon", contacts[0], contacts[1], contacts[2], contacts[3], 0.17, 0.19)
+        gate_bar = self.box("m1", mcons[0] - 0.06, mcons[1] - 0.06, mcons[2] + 0.06, mcons[3] + 0.06)
+
+        # source and drain strips
+        strips = [x + SD / 2 + i * (l + SD) for i in range(nf + 1)]
+        low_bar = (y - 0.5, y - 0.24)
+        drains = []
+        for i, centre in enumerate(strips):
+            column = self.cuts("licon", centre - 0.085, y + 0.04, centre + 0.085, top - 0.04, 0.17, 0.17)
+            self.box("li", centre - 0.085, column[1] - 0.08, centre + 0.085, column[3] + 0.08)
+            mcons = self.cuts("mcon", centre - 0.085, column[1] - 0.08, centre + 0.085,
+                              min(column[3] + 0.08, top - 0.05), 0.17, 0.19)
+            if i % 2 == 0 or tied:
+                self.box("m1", centre - 0.13, low_bar[0], centre + 0.13, mcons[3] + 0.06)
+            else:
+                self.box("m1", centre - 0.13, mcons[1] - 0.06, centre + 0.13, mcons[3] + 0.06)
+                middle = y + wf / 2
+                self.box("m1", centre - 0.13, middle - 0.16, centre + 0.13, middle + 0.16)
+                self.cuts("via1", centre - 0.075, middle - 0.075, centre + 0.075, middle + 0.075, 0.15, 0.17)
+                drains.append(centre)
+        source_bar = self.box("m1", strips[0] - 0.13, low_bar[0], strips[-1 if tied or nf % 2 == 0 else -2] + 0.13, low_bar[1])
+        drain_bar = None
+        if drains:
+            middle = y + wf / 2
+            drain_bar = self.box("m2", drains[0] - 0.13, middle - 0.13, drains[-1] + 0.13, middle + 0.13)
+        return {"gate": gate_bar, "source": source_bar, "drain": drain_bar,
+                "diff": (x, y, x + width, top), "width": width}
+
+    def tap(self, kind, x1, y1, x2, y2):
+        """Substrate (p) or well (n) tie, contacted up to metal 1."""
+        self.box("tap", x1, y1, x2, y2)
+        self.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+        if kind == "n":
+            self.box("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+        column = self.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
+        self.box("li", column[0] - 0.08, column[1] - 0.08, column[2] + 0.08, column[3] + 0.08)
+        mcons = self.cuts("mcon", column[0], column[1], column[2], column[3], 0.17, 0.19)
+        return self.box("m1", mcons[0] - 0.06, mcons[1] - 0.06, mcons[2] + 0.06, mcons[3] + 0.06)
+
+    def resistor(self, x, y, length):
+        """res_high_po, 0.35 um wide, body from y to y + length.
+
+        The caller covers the array with rpm, psdm and npc. Returns the
+        metal-1 boxes of the lower and upper heads."""
+        self.box("poly", x, y - 2.08, x + 0.35, y + length + 2.08)
+        self.box("polyres", x, y, x + 0.35, y + length)
+        heads = []
+        for end, sign in ((y, -1), (y + length, 1)):
+            slot = (end, end + 2.0 * sign)
+            self.box("licon", x + 0.08, slot[0], x + 0.27, slot[1])
+            self.box("li", x, end - 0.08 * sign, x + 0.35, end + 2.08 * sign)
+            lo, hi = sorted((end + 0.01 * sign, end + 1.99 * sign))
+            mcons = self.cuts("mcon", x + 0.09, lo, x + 0.26, hi, 0.17, 0.19)
+            heads.append(self.box("m1", x + 0.05, mcons[1] - 0.065, x + 0.30, mcons[3] + 0.065))
+        return heads
+
+    def resistor_field(self, x1, y1, x2, y2):
+        """Implants over an array of resistors whose poly spans the box."""
+        self.box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+        self.box("psdm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+        self.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+    def mim(self, x, y, w, l):
+        """cap_mim_m3_1, bottom plate on metal 3 and top plate on metal 4."""
+        self.box("capm", x, y, x + w, y + l)
+        bottom = self.box("m3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+        top = self.box("m4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+        self.cuts("via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3, 0.2, 0.6)
+        return {"bottom": bottom, "top": top}
+
+    def write(self, path):
+        box = self.cell.bbox()
+        self.cell.shapes(self.index["boundary"]).insert(box)
+        self.layout.write(path)
+
+
+# ===========================================================================
+# restorer_stage
+# ===========================================================================
+def restorer_stage():
+    lay = Layout("restorer_stage")
+
+    # feedback string, 4 x 150 um, heads joined alternately top and bottom
+    pitch, length = 0.8, 150.0
+    heads = [lay.resistor(i * pitch, 2.08, length) for i in range(4)]
+    lay.resistor_field(0, 0, 3 * pitch + 0.35, length + 4.16)
+    for a, b, end in ((0, 1, 1), (1, 2, 0), (2, 3, 1)):
+        lay.box("m1", heads[a][end][0], heads[a][end][1], heads[b][end][2], heads[b][end][3])
+
+    # inverter
+    nmos = lay.mos(0.0, -4.0, "n", 0.42, 2.0)
+    pmos = lay.mos(5.0, -4.0, "p", 0.42, 1.0, vt="lvt")
+    ptap = lay.tap("p", -0.5, -5.6, 3.2, -5.19)
+    ntap = lay.tap("n", 7.3, -4.3, 7.71, -3.2)
+    lay.box("nwell", 4.75, -4.75, 7.95, -2.9)
+    lay.box("m1", nmos["source"][0], ptap[3] - 0.1, nmos["source"][0] + 0.26, nmos["source"][1] + 0.01)
+    lay.box("m1", pmos["source"][0], pmos["source"][1], ntap[2], pmos["source"][3])
+    lay.box("m1", ntap[0], pmos["source"][1], ntap[2], ntap[3])
+
+    # output: drains to the first head
+    out_y = (nmos["drain"][1] + nmos["drain"][3]) / 2
+    lay.wire("m2", [(pmos["drain"][2], out_y), (0.175, out_y), (0.175, 1.0)], 0.26)
+    lay.via(0.175, 1.0, "m1", "m2")
+
+    # gate: both gates, the last head and the coupling capacitor's top plate
+    gate_y = (nmos["gate"][1] + nmos["gate"][3]) / 2
+    gate_x = 3 * pitch + 0.175
+    lay.wire("m1", [(nmos["gate"][0], gate_y), (pmos["gate"][2], gate_y)], 0.29)
+    lay.wire("m1", [(gate_x, gate_y), (gate_x, heads[3][0][1] + 0.1)], 0.25)
+    lay.via(gate_x, -1.5, "m1", "m4")
+    cap = lay.mim(4.0, 5.0, 10.0, 10.0)
+    lay.wire("m4", [(gate_x, -1.5), (9.0, -1.5), (9.0, 6.0)], 0.6)
+
+    # ports
+    lay.label("m3", "n1", cap["bottom"][2] - 1.0, 10.0, cap["bottom"][2] - 0.5, 10.5)
+    lay.label("m2", "out", 1.0, out_y - 0.13, 1.5, out_y + 0.13)
+    lay.label("m1", "vss", ptap[0], ptap[1], ptap[2], ptap[3])
+    lay.label("m1", "vdd", ntap[0], ntap[1], ntap[2], ntap[3])
+    lay.box("m1", 10.0, -5.6, 10.5, -5.1)
+    lay.label("m1", "cm_sense", 10.0, -5.6, 10.5, -5.1)
+    return lay
+
+
+# ===========================================================================
+# Main
+# ===========================================================================
+CELLS = {"restorer_stage": restorer_stage}
+
+if __name__ == "__main__":
+    out_dir = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out_dir, exist_ok=True)
+    for name, draw in CELLS.items():
+        draw().write(os.path.join(out_dir, name + ".gds"))
