@@ -7,7 +7,8 @@ KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD      := build
 NGSPICE    := ngspice -b
 
-.PHONY: all build test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach clean
+
+.PHONY: all build layout test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach clean
 
 all: build
 
@@ -18,7 +19,13 @@ all: build
 # ---------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-build: logic-synth logic-cosim
+build: layout logic-synth logic-cosim
+
+# klayout.db is in the Python that comes with the EDA tools.
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+layout:
+	$(PYTHON_EXE) layout/draw_core.py $(BUILD)/gds
 
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
