@@ -40,15 +40,4 @@ xvn3 vin n3 vin vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=4 ad=17.4 as=26.1 pd
 xctop top vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbot bot vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-cw_n1  n1  vss 12f
-cw_n2  n2  vss 12f
-cw_n3  n3  vss 12f
-cw_top top vss 8f
-cw_bot bot vss 8f
-cw_vip vip vss 15f
-cw_vin vin vss 15f
-
 .ends vco_ring

@@ -241,9 +241,114 @@ def restorer_stage():
 
 
 # ===========================================================================
+# vco_ring
+# ===========================================================================
+def vco_ring():
+    lay = Layout("vco_ring")
+    pitch = 7.8
+    tap_x = [k * pitch for k in range(4)]
+    y_pmos, y_nmos = 31.8, 36.1
+    y_vdd, y_vip, y_vin = -1.1, -2.1, -3.4
+    row_end = tap_x[3] + 0.41
+
+    # straps under the varactors
+    lay.box("m2", -0.5, y_vdd - 0.3, row_end + 0.5, y_vdd + 0.3)
+    lay.box("m2", -0.5, y_vip - 0.5, row_end + 0.5, y_vip + 0.5)
+    lay.box("m2", -0.5, y_vin - 0.5, row_end + 0.5, y_vin + 0.5)
+
+    # varactor well and its tap columns
+    lay.box("nwell", -0.18, -0.18, row_end + 0.18, 30.18)
+    for x in tap_x:
+        column = lay.tap("n", x, 0.0, x + 0.41, 30.0)
+        lay.box("m1", column[0], y_vdd, column[2], column[1])
+        lay.via(x + 0.205, y_vdd, "m1", "m2")
+
+    # stages
+    gate_x, drain_x, gate_bars = [], [], []
+    for stage in range(3):
+        x0 = tap_x[stage] + 0.945
+
+        # varactor halves A B B A, A on vip and B on vin
+        bars = []
+        for offset, strap in ((0.0, y_vip), (1.63, y_vin), (3.46, y_vin), (5.09, y_vip)):
+            half = lay.mos(x0 + offset, 0.0, "p", 60, 0.18, 2, tied=True)
+            centre = x0 + offset + 0.615
+            lay.wire("m1", [(centre, -0.37), (centre, strap)], 0.3)
+            lay.via(centre, strap, "m1", "m2", 0.5)
+            bars.append(half["gate"])
+        lay.box("psdm", x0 - 0.125, -0.125, x0 + 6.445, 30.125)
+        gate_bar = lay.box("m1", bars[0][0], bars[0][1], bars[-1][2], bars[-1][3])
+        gate_bars.append(gate_bar)
+
+        # inverter over the middle of the stage, gate column down to the varactor gates
+        xg = x0 + 3.16
+        pmos = lay.mos(xg + 0.6, y_pmos, "p", 6, 0.35, 2, vt="lvt")
+        nmos = lay.mos(xg + 0.8, y_nmos, "n", 2, 0.15, 1, vt="lvt")
+        lay.box("m1", xg - 0.13, gate_bar[1], xg + 0.13, nmos["gate"][3])
+        lay.box("m1", xg - 0.13, pmos["gate"][1], pmos["gate"][2], pmos["gate"][3])
+        lay.box("m1", xg - 0.13, nmos["gate"][1], nmos["gate"][2], nmos["gate"][3])
+
+        # pmos well on top with its tap
+        ntap = lay.tap("n", xg + 2.67, y_pmos, xg + 3.08, y_pmos + 3.0)
+        lay.box("nwell", xg + 0.42, y_pmos - 0.18, xg + 3.26, y_pmos + 3.18)
+        lay.box("m1", pmos["source"][0], pmos["source"][1], ntap[2], pmos["source"][3])
+        lay.box("m1", ntap[0], pmos["source"][1], ntap[2], ntap[3])
+
+        # drains, and sources up to the top and bot straps
+        # The drain column is 0.32 wide and runs past both vias because the
+        # drain bars alone give the vias 0.055 enclosure on every side.
+        xd = xg + 1.385
+        lay.wire("m2", [(xd, y_pmos + 1.5 - 0.03), (xd, y_nmos + 1.0 + 0.03)], 0.32)
+        lay.via(xg + 1.0, y_pmos - 0.37, "m1", "m3")
+        lay.via(xg + 0.7, y_nmos - 0.37, "m1", "m3")
+        gate_x.append(xg)
+        drain_x.append(xd)
+
+    # ring links, n2 and n3 to the next stage, n1 back under the pmos drains
+    for stage in range(2):
+        lay.wire("m2", [(drain_x[stage], y_pmos + 1.5), (gate_x[stage + 1], y_pmos + 1.5)], 0.26)
+        lay.via(gate_x[stage + 1], y_pmos + 1.5, "m1", "m2")
+    lay.wire("m2", [(drain_x[2], y_pmos + 1.5), (drain_x[2], y_pmos + 0.6), (gate_x[0], y_pmos + 0.6)], 0.26)
+    lay.via(gate_x[0], y_pmos + 0.6, "m1", "m2")
+
+    # substrate tap over the nmos row
+    ptap = lay.tap("p", 1.0, y_nmos + 2.75, row_end - 0.8, y_nmos + 3.16)
+
+    # common-mode capacitors beside the row
+    ctop = lay.mim(-32.0, 0.0, 30.0, 30.0)
+    cbot = lay.mim(row_end + 2.2, 0.0, 30.0, 30.0)
+    # top leaves metal 3 for metal 4 over 1.34 um from the capacitor
+    lay.box("m3", -0.65, y_pmos - 0.62, gate_x[2] + 1.25, y_pmos - 0.12)
+    lay.via(-0.4, y_pmos - 0.37, "m3", "m4")
+    lay.wire("m4", [(-0.4, y_pmos - 0.37), (-3.3, y_pmos - 0.37), (-3.3, 29.0)], 0.6)
+    bot_x = cbot["top"][0] + 0.8
+    lay.box("m3", gate_x[0] + 0.45, y_nmos - 0.62, bot_x + 0.25, y_nmos - 0.12)
+    lay.via(bot_x, y_nmos - 0.37, "m3", "m4")
+    lay.wire("m4", [(bot_x, y_nmos - 0.37), (bot_x, 29.0)], 0.6)
+
+    # bottom plates to vss through m3 tabs clear of the top-plate straps
+    vss_y = (ptap[1] + ptap[3]) / 2
+    for tab_x in ((ctop["bottom"][0] + ctop["bottom"][2]) / 2, (cbot["bottom"][0] + cbot["bottom"][2]) / 2):
+        lay.box("m3", tab_x - 0.5, 29.9, tab_x + 0.5, vss_y + 0.5)
+        lay.via(tab_x, vss_y, "m1", "m3")
+    lay.box("m1", ctop["bottom"][0] + 14.7, ptap[1], cbot["bottom"][2] - 14.7, ptap[3])
+
+    # ports
+    lay.label("m2", "vdd", -0.5, y_vdd - 0.3, 0.0, y_vdd + 0.3)
+    lay.label("m2", "vip", -0.5, y_vip - 0.5, 0.0, y_vip + 0.5)
+    lay.label("m2", "vin", -0.5, y_vin - 0.5, 0.0, y_vin + 0.5)
+    lay.label("m3", "top", 0.0, y_pmos - 0.62, 0.5, y_pmos - 0.12)
+    lay.label("m3", "bot", row_end, y_nmos - 0.62, row_end + 0.5, y_nmos - 0.12)
+    lay.label("m1", "vss", ptap[0], ptap[1], ptap[0] + 0.5, ptap[3])
+    for stage, bar in enumerate(gate_bars):
+        lay.label("m1", "n%d" % (stage + 1), bar[0], bar[1], bar[0] + 0.5, bar[3])
+    return lay
+
+
+# ===========================================================================
 # Main
 # ===========================================================================
-CELLS = {"restorer_stage": restorer_stage}
+CELLS = {"restorer_stage": restorer_stage, "vco_ring": vco_ring}
 
 if __name__ == "__main__":
     out_dir = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
