@@ -92,12 +92,14 @@ class Layout:
     # -----------------------------------------------------------------------
     # Devices
     # -----------------------------------------------------------------------
-    def mos(self, x, y, kind, w, l, nf=1, vt="", tied=False):
+    def mos(self, x, y, kind, w, l, nf=1, vt="", tied=False, reach=None):
         """Fingers of W/nf standing upright from (x, y), gate bar on top.
 
         Even strips are sources and leave downwards to a metal-1 bar;
         odd strips are drains and meet a metal-2 bar across the diffusion.
-        With tied, every strip goes to the lower bar (a varactor)."""
+        With tied, every strip goes to the lower bar (a varactor). A reach
+        keeps the metal 1 of strips that go to the lower bar within that
+        height above y, leaving the rest of the strip on li."""
         wf = w / nf
         width = nf * l + (nf + 1) * SD
         top = y + wf
@@ -127,8 +129,11 @@ class Layout:
         for i, centre in enumerate(strips):
             column = self.cuts("licon", centre - 0.085, y + 0.04, centre + 0.085, top - 0.04, 0.17, 0.17)
             self.box("li", centre - 0.085, column[1] - 0.08, centre + 0.085, column[3] + 0.08)
+            mcon_top = min(column[3] + 0.08, top - 0.05)
+            if reach is not None and (i % 2 == 0 or tied):
+                mcon_top = min(mcon_top, y + reach)
             mcons = self.cuts("mcon", centre - 0.085, column[1] - 0.08, centre + 0.085,
-                              min(column[3] + 0.08, top - 0.05), 0.17, 0.19)
+                              mcon_top, 0.17, 0.19)
             if i % 2 == 0 or tied:
                 self.box("m1", centre - 0.13, low_bar[0], centre + 0.13, mcons[3] + 0.06)
             else:
@@ -248,7 +253,7 @@ def vco_ring():
     pitch = 7.8
     tap_x = [k * pitch for k in range(4)]
     y_pmos, y_nmos = 31.8, 36.1
-    y_vdd, y_vip, y_vin = -1.1, -2.1, -3.4
+    y_vip, y_vin, y_vdd = -1.3, -2.6, -3.7
     row_end = tap_x[3] + 0.41
 
     # straps under the varactors
@@ -269,9 +274,11 @@ def vco_ring():
         x0 = tap_x[stage] + 0.945
 
         # varactor halves A B B A, A on vip and B on vin
+        # Metal 1 stops 1 um up the strips and leaves them on li, which
+        # takes about 2 fF of gate-to-strip coupling off each ring node.
         bars = []
         for offset, strap in ((0.0, y_vip), (1.63, y_vin), (3.46, y_vin), (5.09, y_vip)):
-            half = lay.mos(x0 + offset, 0.0, "p", 60, 0.18, 2, tied=True)
+            half = lay.mos(x0 + offset, 0.0, "p", 60, 0.18, 2, tied=True, reach=1.0)
             centre = x0 + offset + 0.615
             lay.wire("m1", [(centre, -0.37), (centre, strap)], 0.3)
             lay.via(centre, strap, "m1", "m2", 0.5)
@@ -304,12 +311,14 @@ def vco_ring():
         gate_x.append(xg)
         drain_x.append(xd)
 
-    # ring links, n2 and n3 to the next stage, n1 back under the pmos drains
+    # ring links, n2 and n3 to the next stage, n1 back on metal 3 over the pmos row
     for stage in range(2):
         lay.wire("m2", [(drain_x[stage], y_pmos + 1.5), (gate_x[stage + 1], y_pmos + 1.5)], 0.26)
         lay.via(gate_x[stage + 1], y_pmos + 1.5, "m1", "m2")
-    lay.wire("m2", [(drain_x[2], y_pmos + 1.5), (drain_x[2], y_pmos + 0.6), (gate_x[0], y_pmos + 0.6)], 0.26)
-    lay.via(gate_x[0], y_pmos + 0.6, "m1", "m2")
+    lay.wire("m2", [(drain_x[2], y_pmos + 1.5), (drain_x[2], y_pmos + 0.9)], 0.32)
+    lay.via(drain_x[2], y_pmos + 0.9, "m2", "m3")
+    lay.wire("m3", [(drain_x[2], y_pmos + 0.9), (gate_x[0], y_pmos + 0.9)], 0.3)
+    lay.via(gate_x[0], y_pmos + 0.9, "m1", "m3")
 
     # substrate tap over the nmos row
     ptap = lay.tap("p", 1.0, y_nmos + 2.75, row_end - 0.8, y_nmos + 3.16)
