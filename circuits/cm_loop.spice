@@ -184,25 +184,4 @@ xs2    cs2        coarse2    vss     vss     sky130_fd_pr__nfet_01v8     w=1    
 xs1    cs1        coarse1    vss     vss     sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs0    cs0        coarse0    vss     vss     sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-cw_cm_sense  cm_sense  vss 5f
-cw_sum_sense sum_sense vss 5f
-cw_sum_ref   sum_ref   vss 5f
-cw_rep_mid   rep_mid   vss 2f
-cw_ref_gate  ref_gate  vss 2f
-cw_tail      tail      vss 2f
-cw_load_sens load_sens vss 2f
-cw_load_ref  load_ref  vss 2f
-cw_flip      flip      vss 2f
-cw_bias_p    bias_p    vss 2f
-cw_drive     drive     vss 4f
-cw_sink_ref  sink_ref  vss 10f
-cw_cs4       cs4       vss 1f
-cw_cs3       cs3       vss 1f
-cw_cs2       cs2       vss 1f
-cw_cs1       cs1       vss 1f
-cw_cs0       cs0       vss 1f
-
 .ends cm_loop

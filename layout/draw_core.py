@@ -239,11 +239,346 @@ def restorer_stage():
     lay.label("m1", "cm_sense", 10.0, -5.6, 10.5, -5.1)
     return lay
 
+# ===========================================================================
+# cm_loop
+# ===========================================================================
+def cm_loop():
+    lay = Layout("cm_loop")
+
+    # -----------------------------------------------------------------------
+    # Shared channel
+    # -----------------------------------------------------------------------
+    # One m2 track a net between the device row (below) and the resistor
+    # array (above). Devices reach it on m3, resistor heads on m1.
+    order = ["coarse0", "coarse1", "coarse2", "coarse3", "coarse4",
+             "cs0", "cs1", "cs2", "cs3", "cs4",
+             "vbp", "tail", "rep_top", "flip", "drive", "bias_p", "load_sens", "load_ref",
+             "ref_gate", "sink_ref", "bot", "rep_mid", "sum_ref", "sum_sense",
+             "vdd", "vip", "vin", "vss", "cm_sense"]
+    track_y = {net: 5.6 + 0.6 * i for i, net in enumerate(order)}
+    reach = {net: [] for net in order}
+
+    def up_m3(net, x, y, low):
+        lay.via(x, y, low, "m3")
+        lay.wire("m3", [(x, y), (x, track_y[net])], 0.3)
+        lay.via(x, track_y[net], "m2", "m3")
+        reach[net].append(x)
+
+    def gate_up(device, net):
+        gate = device["gate"]
+        up_m3(net, (gate[0] + gate[2]) / 2, (gate[1] + gate[3]) / 2, "m1")
+
+    def drain_up(device, net, x=None):
+        drain = device["drain"]
+        middle = (drain[1] + drain[3]) / 2
+        x = device["diff"][2] + 0.7 if x is None else x
+        lay.box("m2", drain[0] - 0.03, middle - 0.16, x + 0.13, middle + 0.16)
+        up_m3(net, x, middle, "m2")
+
+    def tie_gate(device):
+        # dummy: gate bar to the source strip, which the lower bar holds
+        diff, gate = device["diff"], device["gate"]
+        lay.box("m1", diff[0] + 0.015, diff[1], diff[0] + 0.275, gate[3])
+        lay.box("m1", diff[0] + 0.015, gate[1], gate[0] + 0.05, gate[3])
+
+    # -----------------------------------------------------------------------
+    # Device row
+    # -----------------------------------------------------------------------
+    # Every source bar sits at y = -0.5..-0.24, so one m1 rail a group
+    # joins them over its tap.
+    x = 0.0
+    placed = {}
+
+    def place(name, kind, w, l, nf=1, vt="", tied=False, gap=2.0):
+        nonlocal x
+        placed[name] = lay.mos(x, 0.0, kind, w, l, nf, vt, tied)
+        x += placed[name]["width"] + gap
+        return placed[name]
+
+    nmos = [("xs0", 0.42, 0.15, 1, "cs0", "coarse0"), ("xs1", 0.5, 0.15, 1, "cs1", "coarse1"),
+            ("xs2", 1.0, 0.15, 1, "cs2", "coarse2"), ("xs3", 2.0, 0.15, 1, "cs3", "coarse3"),
+            ("xs4", 4.0, 0.15, 1, "cs4", "coarse4"), ("xsteer", 24.0, 1.0, 8, "bot", "drive"),
+            ("xdrv", 3.0, 1.0, 1, "drive", "drive"), ("xms", 3.0, 3.0, 3, "drive", "load_sens"),
+            ("xlds", 1.0, 3.0, 1, "load_sens", "load_sens"), ("xldr", 1.0, 3.0, 1, "load_ref", "load_ref"),
+            ("xmr", 3.0, 3.0, 3, "flip", "load_ref"), ("xbn", 3.0, 2.0, 3, "bias_p", "sink_ref"),
+            ("xgref", 1.3, 2.0, 1, "ref_gate", "ref_gate"), ("xrn", 0.5, 0.15, 1, "rep_mid", "rep_mid")]
+    for name, w, l, nf, drain, gate in nmos:
+        device = place(name, "n", w, l, nf, "lvt" if name == "xrn" else "")
+        gate_up(device, gate)
+        if name == "xsteer":
+            drain_box = device["drain"]
+            steer_x, steer_y = device["diff"][2] + 0.7, (drain_box[1] + drain_box[3]) / 2
+            lay.box("m2", drain_box[0] - 0.03, steer_y - 0.16, steer_x + 0.13, steer_y + 0.16)
+            lay.via(steer_x, steer_y, "m2", "m3")  # steered sink drain to bot
+            lay.wire("m3", [(steer_x, steer_y), (steer_x, track_y["bot"])], 0.3)
+            lay.via(steer_x, track_y["bot"], "m2", "m3")
+            reach["bot"].append(steer_x)
+        else:
+            drain_up(device, drain)
+    n_end = x - 2.0
+    lay.box("m1", -6.15, -0.8, n_end, -0.24)
+    lay.tap("p", 0.0, -0.85, n_end, -0.44)
+    lay.via(-6.0, -0.52, "m1", "m3")
+
+    # vdd group, its rail reaching back to a link in the gap
+    x += 2.0
+    vdd_link = x - 2.0
+    p_start = x
+    pmos = [("xgsrc", 2.0, 2.0, "ref_gate", "vbp"), ("xrsrc", 2.0, 4.0, "rep_top", "vbp"),
+            ("xtail", 2.0, 4.0, "tail", "vbp"), ("xflip", 3.0, 3.0, "flip", "flip"),
+            ("xfo", 3.0, 3.0, "drive", "flip"), ("xbp", 2.0, 3.0, "bias_p", "bias_p"),
+            ("xbias", 2.0, 3.0, "drive", "bias_p")]
+    for name, w, l, drain, gate in pmos:
+        device = place(name, "p", w, l)
+        gate_up(device, gate)
+        drain_up(device, drain)
+    p_end = x - 2.0
+    lay.box("m1", vdd_link - 0.3, -0.8, p_end, -0.24)
+    lay.tap("n", p_start, -0.85, p_end, -0.44)
+    lay.box("nwell", p_start - 0.5, -1.03, p_end + 0.5, 3.5)
+    lay.via(vdd_link, -0.52, "m1", "m4")
+    lay.wire("m4", [(vdd_link, -0.52), (vdd_link, track_y["vdd"])], 0.4)
+    lay.via(vdd_link, track_y["vdd"], "m2", "m4")
+    reach["vdd"].append(vdd_link)
+
+    # input pair ABBA in its own well on tail, a dummy at each end
+    x += 2.0
+    tail_link = x - 2.0
+    pair_start = x
+    tie_gate(place("dummy_left", "p", 4.0, 0.5, 1, "lvt", True))
+    for side in ("sense", "ref", "ref", "sense"):
+        island = place("pair_" + side, "p", 8.0, 0.5, 2, "lvt")
+        gate_up(island, "sum_sense" if side == "sense" else "sum_ref")
+        drain_up(island, "load_sens" if side == "sense" else "load_ref")
+    tie_gate(place("dummy_right", "p", 4.0, 0.5, 1, "lvt", True))
+    pair_end = x - 2.0
+    lay.box("m1", tail_link - 0.3, -0.8, pair_end, -0.24)
+    lay.tap("n", pair_start, -0.85, pair_end, -0.44)
+    lay.box("nwell", pair_start - 0.5, -1.03, pair_end + 0.5, 4.5)
+    lay.via(tail_link, -0.52, "m1", "m4")
+    lay.wire("m4", [(tail_link, -0.52), (tail_link, track_y["tail"])], 0.4)
+    lay.via(tail_link, track_y["tail"], "m2", "m4")
+    reach["tail"].append(tail_link)
+
+    # replica PMOS, body on its own source
+    x += 2.0
+    rep_link = x - 2.0
+    rep_start = x
+    replica = place("xrp", "p", 1.5, 0.35, 1, "lvt")
+    gate_up(replica, "rep_mid")
+    drain_up(replica, "rep_mid")
+    rep_end = x - 2.0
+    lay.box("m1", rep_link - 0.3, -0.8, rep_end, -0.24)
+    lay.tap("n", rep_start, -0.85, rep_end, -0.44)
+    lay.box("nwell", rep_start - 0.5, -1.03, rep_end + 0.5, 3.0)
+    lay.via(rep_link, -0.52, "m1", "m4")
+    lay.wire("m4", [(rep_link, -0.52), (rep_link, track_y["rep_top"])], 0.4)
+    lay.via(rep_link, track_y["rep_top"], "m2", "m4")
+    reach["rep_top"].append(rep_link)
+    row_end = x
+
+    # -----------------------------------------------------------------------
+    # Resistor array
+    # -----------------------------------------------------------------------
+    # Sense and reference strings alternate, the three sense branches sit
+    # side by side in the middle, and a dummy closes each end. Arrows give
+    # the direction in which a string's units follow each other.
+    strings = [("rb", 12, "bot", "sum_ref", 1), ("km", 8, "rep_mid", "sum_sense", 1),
+               ("rp", 6, "vip", "sum_ref", 1), ("ka", 2, "cm_sense", "sum_sense", -1),
+               ("sa", 3, "n1", "cm_sense", 1), ("sb", 3, "n2", "cm_sense", 1),
+               ("sc", 3, "n3", "cm_sense", 1), ("kd", 6, "vdd", "sum_sense", -1),
+               ("rn", 6, "vin", "sum_ref", -1), ("ks", 4, "sum_sense", "vss", 1),
+               ("rs", 8, "sum_ref", "vss", 1), ("rg", 3, "ref_gate", "sum_ref", -1)]
+    pitch, length, base = 0.8, 150.0, 28.7
+    columns = 2 + sum(count for _, count, _, _, _ in strings)
+    heads = [lay.resistor(c * pitch, base, length) for c in range(columns)]
+    lay.resistor_field(0, base - 2.08, (columns - 1) * pitch + 0.35, base + length + 2.08)
+    top_ends = {}
+    column = 1
+    for prefix, count, start, end, direction in strings:
+        cols = list(range(column, column + count))[::direction]
+        side = 1 if prefix in ("sa", "sb", "sc", "rg") else 0
+        for k, c in enumerate(cols):
+            if k == 0:
+                if side:
+                    top_ends[start] = c
+                else:
+                    lay.wire("m1", [(c * pitch + 0.175, heads[c][0][1]), (c * pitch + 0.175, track_y[start])], 0.25)
+                    lay.via(c * pitch + 0.175, track_y[start], "m1", "m2")
+                    reach[start].append(c * pitch + 0.175)
+            side = 1 - side
+            if k + 1 < count:
+                a, b = sorted((c, cols[k + 1]))
+                lay.box("m1", heads[a][side][0], heads[a][side][1], heads[b][side][2], heads[b][side][3])
+        lay.wire("m1", [(cols[-1] * pitch + 0.175, heads[cols[-1]][0][1]),
+                        (cols[-1] * pitch + 0.175, track_y[end])], 0.25)
+        lay.via(cols[-1] * pitch + 0.175, track_y[end], "m1", "m2")
+        reach[end].append(cols[-1] * pitch + 0.175)
+        column += count
+
+    # dummies: both heads strapped, lower head to vss
+    for c in (0, columns - 1):
+        lay.box("m1", c * pitch + 0.05, heads[c][0][1], c * pitch + 0.30, heads[c][1][3])
+        lay.wire("m1", [(c * pitch + 0.175, heads[c][0][1]), (c * pitch + 0.175, track_y["vss"])], 0.25)
+        lay.via(c * pitch + 0.175, track_y["vss"], "m1", "m2")
+        reach["vss"].append(c * pitch + 0.175)
+
+    # ring nodes enter at the top left
+    top = base + length + 2.08
+    for i, net in enumerate(("n1", "n2", "n3")):
+        c = top_ends[net]
+        y = top + 0.6 + 0.6 * i
+        lay.wire("m1", [(c * pitch + 0.175, heads[c][1][3]), (c * pitch + 0.175, y)], 0.25)
+        lay.via(c * pitch + 0.175, y, "m1", "m2")
+        lay.wire("m2", [(-2.0, y), (c * pitch + 0.175, y)], 0.3)
+        lay.label("m2", net, -2.0, y - 0.15, -1.5, y + 0.15)
+
+    # ref_gate string head down the right side to the diode
+    c = top_ends["ref_gate"]
+    far = row_end + 2.0
+    y = top + 2.5
+    lay.wire("m1", [(c * pitch + 0.175, heads[c][1][3]), (c * pitch + 0.175, y)], 0.25)
+    lay.via(c * pitch + 0.175, y, "m1", "m4")
+    lay.wire("m4", [(c * pitch + 0.175, y), (far, y), (far, track_y["ref_gate"])], 0.4)
+    lay.via(far, track_y["ref_gate"], "m2", "m4")
+    reach["ref_gate"].append(far)
+
+    # -----------------------------------------------------------------------
+    # Sense capacitor under the cm_sense heads
+    # -----------------------------------------------------------------------
+    mim_x, mim_y = 20.0, 23.7
+    cap = lay.mim(mim_x, mim_y, 2.0, 2.0)
+    lay.wire("m4", [(mim_x + 1.0, mim_y + 1.0), (mim_x - 1.5, mim_y + 1.0), (mim_x - 1.5, track_y["cm_sense"])], 0.4)
+    lay.via(mim_x - 1.5, track_y["cm_sense"], "m2", "m4")
+    reach["cm_sense"].append(mim_x - 1.5)
+    lay.wire("m3", [(mim_x + 1.0, mim_y), (mim_x + 1.0, track_y["vss"])], 0.5)
+    lay.via(mim_x + 1.0, track_y["vss"], "m2", "m3")
+    reach["vss"].append(mim_x + 1.0)
+
+    # -----------------------------------------------------------------------
+    # Sink array
+    # -----------------------------------------------------------------------
+    # 11 x 15 unit cells in a ring of dummies. xsrd runs down the middle
+    # column and every other device is placed in pairs about the centre, so
+    # each centroid is the array's. Two spare cells close the middle row.
+    rows, cols_n = 11, 15
+    grid = {}
+    for r in range(2, 9):
+        grid[(r, 7)] = "xsrd"
+    grid[(5, 0)] = grid[(5, 14)] = "dummy"
+    counts = [("xmain", 47), ("xc4", 16), ("xc3", 8), ("xc2", 4), ("xc1", 2), ("xc0", 1)]
+    done = {name: 0 for name, _ in counts}
+    half = [(r, c) for r in range(rows) for c in range(cols_n)
+            if r * cols_n + c < (rows * cols_n) // 2 and (r, c) not in grid]
+    for s, slot in enumerate(half):
+        name = max(counts, key=lambda item: item[1] * (s + 1) / len(half) - done[item[0]])[0]
+        done[name] += 1
+        grid[slot] = grid[(rows - 1 - slot[0], cols_n - 1 - slot[1])] = name
+    source_of = {"xsrd": "vss", "xmain": "vss", "xc4": "cs4", "xc3": "cs3",
+                 "xc2": "cs2", "xc1": "cs1", "xc0": "cs0"}
+
+    cell_pitch, row_pitch, top_row = 3.0, 5.75, -3.0
+    bus_x = {"cs0": -1.0, "cs1": -2.0, "cs2": -3.0, "cs3": -4.0, "cs4": -5.0, "vss": -6.0}
+    strap_x = {j: (j + 1) * cell_pitch + 1.29 for j in (3, 7, 11)}
+    right = (cols_n + 2) * cell_pitch - 0.42
+    for r in range(-1, rows + 1):
+        y = top_row - (rows - r) * row_pitch
+        below = y - row_pitch
+
+        # channel: substrate tap as the vss line, then the cs tracks
+        lay.box("nsdm", -0.125, y - 0.125, right + 0.125, y + 1.125)
+        lay.tap("p", 0.0, below + 1.75, right, below + 2.16)
+        lay.box("m1", bus_x["vss"] - 0.15, below + 1.81, right, below + 2.10)
+        lay.via(bus_x["vss"], below + 1.955, "m1", "m3")
+        ends = {}
+        drains = []
+        gates = []
+        for j in range(-1, cols_n + 1):
+            name = grid.get((r, j), "dummy") if 0 <= r < rows and 0 <= j < cols_n else "dummy"
+            cx = (j + 1) * cell_pitch
+            unit = lay.mos(cx, y, "n", 1.0, 2.0, 1, "", name == "dummy")
+            strip = cx + SD / 2
+            net = "vss" if name == "dummy" else source_of[name]
+            if net == "vss":
+                lay.box("m1", strip - 0.13, below + 1.9, strip + 0.13, y - 0.3)
+            else:
+                track = below + 2.55 + 0.6 * int(net[2])
+                lay.box("m1", strip - 0.13, track, strip + 0.13, y - 0.3)
+                lay.via(strip, track, "m1", "m2")
+                ends[net] = max(ends.get(net, strip), strip)
+            if name == "dummy":
+                tie_gate(unit)
+                continue
+            gates.append(unit["gate"])
+            if name == "xsrd":
+                # diode: drain strip up into the gate line
+                drain_x = cx + SD * 1.5 + 2.0
+                lay.box("m1", drain_x - 0.13, y + 0.5, drain_x + 0.13, unit["gate"][3])
+                lay.box("m2", drain_x - 0.16, y + 0.34, drain_x + 0.16, y + 0.66)
+                drains.append(None)
+            else:
+                drains.append(unit["drain"])
+        for net, end in ends.items():
+            track = below + 2.55 + 0.6 * int(net[2])
+            lay.wire("m2", [(bus_x[net], track), (end, track)], 0.3)
+            lay.via(bus_x[net], track, "m2", "m3")
+        if not gates:
+            continue
+        lay.box("m1", gates[0][0], gates[0][1], gates[-1][2], gates[-1][3])
+        lay.via(strap_x[7], (gates[0][1] + gates[0][3]) / 2, "m1", "m3")
+
+        # drain line, split around the xsrd column
+        runs, run = [], []
+        for drain in drains + [None]:
+            if drain is None:
+                if run:
+                    runs.append(run)
+                run = []
+            else:
+                run.append(drain)
+        for run in runs:
+            lay.box("m2", run[0][0] - 0.03, y + 0.34, run[-1][2] + 0.03, y + 0.66)
+        for j in (3, 11):
+            lay.via(strap_x[j], y + 0.5, "m2", "m3")
+
+    # straps and buses up to the channel
+    first = top_row - rows * row_pitch
+    lay.wire("m3", [(strap_x[7], first + 1.335), (strap_x[7], top_row - 2.5)], 0.3)
+    for j in (3, 11):
+        lay.wire("m3", [(strap_x[j], first + 0.5), (strap_x[j], top_row - 1.2)], 0.3)
+        lay.via(strap_x[j], top_row - 1.2, "m3", "m4")
+    lay.via(strap_x[7], top_row - 2.5, "m3", "m4")
+    lay.wire("m4", [(strap_x[7], top_row - 2.5), (-8.0, top_row - 2.5), (-8.0, track_y["sink_ref"])], 0.4)
+    lay.via(-8.0, track_y["sink_ref"], "m2", "m4")
+    reach["sink_ref"].append(-8.0)
+    lay.wire("m4", [(strap_x[11], top_row - 1.2), (-7.0, top_row - 1.2), (-7.0, track_y["bot"])], 0.4)
+    lay.via(-7.0, track_y["bot"], "m2", "m4")
+    reach["bot"].append(-7.0)
+    bottom = top_row - (rows + 2) * row_pitch
+    for net, bx in bus_x.items():
+        lay.wire("m3", [(bx, bottom), (bx, track_y[net])], 0.5)
+        lay.via(bx, track_y[net], "m2", "m3")
+        reach[net].append(bx)
+
+    # -----------------------------------------------------------------------
+    # Tracks and ports
+    # -----------------------------------------------------------------------
+    ports = ["bot", "vbp", "sink_ref", "vip", "vin", "coarse4", "coarse3", "coarse2",
+             "coarse1", "coarse0", "cm_sense"]
+    for net in order:
+        points = reach[net] + ([-10.0] if net in ports else [])
+        lay.wire("m2", [(min(points), track_y[net]), (max(points), track_y[net])], 0.3)
+        if net in ports:
+            lay.label("m2", net, -10.0, track_y[net] - 0.15, -9.5, track_y[net] + 0.15)
+    lay.label("m1", "vss", 1.0, -0.8, 2.0, -0.24)
+    lay.label("m1", "vdd", p_start, -0.8, p_start + 1.0, -0.24)
+    return lay
+
 
 # ===========================================================================
 # Main
 # ===========================================================================
-CELLS = {"restorer_stage": restorer_stage}
+CELLS = {"restorer_stage": restorer_stage, "cm_loop": cm_loop}
 
 if __name__ == "__main__":
     out_dir = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
