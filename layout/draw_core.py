@@ -251,34 +251,40 @@ def cm_loop():
     lay = Layout("cm_loop")
 
     # -----------------------------------------------------------------------
-    # Shared channel
+    # Floorplan
     # -----------------------------------------------------------------------
-    # One m2 track a net between the device row (below) and the resistor
-    # array (above). Devices reach it on m3, resistor heads on m1.
-    order = ["coarse0", "coarse1", "coarse2", "coarse3", "coarse4",
-             "cs0", "cs1", "cs2", "cs3", "cs4",
-             "vbp", "tail", "rep_top", "flip", "drive", "bias_p", "load_sens", "load_ref",
-             "ref_gate", "sink_ref", "bot", "rep_mid", "sum_ref", "sum_sense",
-             "vdd", "vip", "vin", "vss", "cm_sense"]
-    track_y = {net: 5.6 + 0.6 * i for i, net in enumerate(order)}
-    reach = {net: [] for net in order}
+    # Row A runs under the resistor array, the channel sits between them,
+    # and the sink array stands right of the resistors on row B.
+    order = ["vbp", "tail", "rep_top", "flip", "load_sens", "load_ref", "rep_mid",
+             "vip", None, "sum_sense", None, "cm_sense", None, "sum_ref", None, "vin",
+             "vdd", "bias_p", "drive", "bot", "vss"]
+    track_y = {net: 5.6 + 0.6 * i for i, net in enumerate(order) if net}
+    channel_top = 5.6 + 0.6 * (len(order) - 1) + 0.15
+    reach = {net: [] for net in track_y}
+    pitch, length = 0.8, 150.0
+    base = channel_top + 5.2
+    array_x = 57.0
+    row_b = channel_top + 2.0
+    vss_bus, vbp_line, vdd_line = array_x - 1.0, array_x - 3.1, array_x - 2.1
 
-    def up_m3(net, x, y, low):
+    def up_m3(net, x, y, low, track=None):
+        track = track_y[net] if track is None else track
         lay.via(x, y, low, "m3")
-        lay.wire("m3", [(x, y), (x, track_y[net])], 0.3)
-        lay.via(x, track_y[net], "m2", "m3")
-        reach[net].append(x)
+        lay.wire("m3", [(x, y), (x, track)], 0.3)
+        lay.via(x, track, "m2", "m3")
+        if net in reach:
+            reach[net].append(x)
 
-    def gate_up(device, net):
+    def gate_up(device, net, track=None):
         gate = device["gate"]
-        up_m3(net, (gate[0] + gate[2]) / 2, (gate[1] + gate[3]) / 2, "m1")
+        up_m3(net, (gate[0] + gate[2]) / 2, (gate[1] + gate[3]) / 2, "m1", track)
 
-    def drain_up(device, net, x=None):
+    def drain_up(device, net, x=None, track=None):
         drain = device["drain"]
         middle = (drain[1] + drain[3]) / 2
         x = device["diff"][2] + 0.7 if x is None else x
         lay.box("m2", drain[0] - 0.03, middle - 0.16, x + 0.13, middle + 0.16)
-        up_m3(net, x, middle, "m2")
+        up_m3(net, x, middle, "m2", track)
 
     def tie_gate(device):
         # dummy: gate bar to the source strip, which the lower bar holds
@@ -286,101 +292,112 @@ def cm_loop():
         lay.box("m1", diff[0] + 0.015, diff[1], diff[0] + 0.275, gate[3])
         lay.box("m1", diff[0] + 0.015, gate[1], gate[0] + 0.05, gate[3])
 
+    def link(net, x, y, track=None):
+        # group rail to its track on m4, clear of the m3 drops
+        track = track_y[net] if track is None else track
+        lay.via(x, y, "m1", "m4")
+        lay.wire("m4", [(x, y), (x, track)], 0.4)
+        lay.via(x, track, "m2", "m4")
+        if net in reach:
+            reach[net].append(x)
+
     # -----------------------------------------------------------------------
-    # Device row
+    # Device rows
     # -----------------------------------------------------------------------
-    # Every source bar sits at y = -0.5..-0.24, so one m1 rail a group
+    # Every source bar sits 0.5..0.24 below its row, so one m1 rail a group
     # joins them over its tap.
-    x = 0.0
     placed = {}
 
-    def place(name, kind, w, l, nf=1, vt="", tied=False, gap=2.0):
-        nonlocal x
-        placed[name] = lay.mos(x, 0.0, kind, w, l, nf, vt, tied)
-        x += placed[name]["width"] + gap
-        return placed[name]
+    def group(kind, x, y, devices, rail_net, well_top=None, gap=2.0):
+        start = x
+        for name, w, l, nf, vt, tied in devices:
+            placed[name] = lay.mos(x, y, kind, w, l, nf, vt, tied)
+            x += placed[name]["width"] + gap
+        end = x - gap
+        lay.box("m1", start - 2.3, y - 0.8, end, y - 0.24)
+        lay.tap("n" if kind == "p" else "p", start, y - 0.85, end, y - 0.44)
+        if well_top is not None:
+            lay.box("nwell", start - 0.5, y - 1.03, end + 0.5, y + well_top)
+        return start - 2.0, end
 
-    nmos = [("xs0", 0.42, 0.15, 1, "cs0", "coarse0"), ("xs1", 0.5, 0.15, 1, "cs1", "coarse1"),
-            ("xs2", 1.0, 0.15, 1, "cs2", "coarse2"), ("xs3", 2.0, 0.15, 1, "cs3", "coarse3"),
-            ("xs4", 4.0, 0.15, 1, "cs4", "coarse4"), ("xsteer", 24.0, 1.0, 8, "bot", "drive"),
-            ("xdrv", 3.0, 1.0, 1, "drive", "drive"), ("xms", 3.0, 3.0, 3, "drive", "load_sens"),
-            ("xlds", 1.0, 3.0, 1, "load_sens", "load_sens"), ("xldr", 1.0, 3.0, 1, "load_ref", "load_ref"),
-            ("xmr", 3.0, 3.0, 3, "flip", "load_ref"), ("xbn", 3.0, 2.0, 3, "bias_p", "sink_ref"),
-            ("xgref", 1.3, 2.0, 1, "ref_gate", "ref_gate"), ("xrn", 0.5, 0.15, 1, "rep_mid", "rep_mid")]
-    for name, w, l, nf, drain, gate in nmos:
-        device = place(name, "n", w, l, nf, "lvt" if name == "xrn" else "")
-        gate_up(device, gate)
-        if name == "xsteer":
-            drain_box = device["drain"]
-            steer_x, steer_y = device["diff"][2] + 0.7, (drain_box[1] + drain_box[3]) / 2
-            lay.box("m2", drain_box[0] - 0.03, steer_y - 0.16, steer_x + 0.13, steer_y + 0.16)
-            lay.via(steer_x, steer_y, "m2", "m3")  # steered sink drain to bot
-            lay.wire("m3", [(steer_x, steer_y), (steer_x, track_y["bot"])], 0.3)
-            lay.via(steer_x, track_y["bot"], "m2", "m3")
-            reach["bot"].append(steer_x)
-        else:
-            drain_up(device, drain)
-    n_end = x - 2.0
-    lay.box("m1", -6.15, -0.8, n_end, -0.24)
-    lay.tap("p", 0.0, -0.85, n_end, -0.44)
-    lay.via(-6.0, -0.52, "m1", "m3")
+    def plain(name, w, l, nf=1, vt=""):
+        return (name, w, l, nf, vt, False)
 
-    # vdd group, its rail reaching back to a link in the gap
-    x += 2.0
-    vdd_link = x - 2.0
-    p_start = x
-    pmos = [("xgsrc", 2.0, 2.0, "ref_gate", "vbp"), ("xrsrc", 2.0, 4.0, "rep_top", "vbp"),
-            ("xtail", 2.0, 4.0, "tail", "vbp"), ("xflip", 3.0, 3.0, "flip", "flip"),
-            ("xfo", 3.0, 3.0, "drive", "flip"), ("xbp", 2.0, 3.0, "bias_p", "bias_p"),
-            ("xbias", 2.0, 3.0, "drive", "bias_p")]
-    for name, w, l, drain, gate in pmos:
-        device = place(name, "p", w, l)
-        gate_up(device, gate)
-        drain_up(device, drain)
-    p_end = x - 2.0
-    lay.box("m1", vdd_link - 0.3, -0.8, p_end, -0.24)
-    lay.tap("n", p_start, -0.85, p_end, -0.44)
-    lay.box("nwell", p_start - 0.5, -1.03, p_end + 0.5, 3.5)
-    lay.via(vdd_link, -0.52, "m1", "m4")
-    lay.wire("m4", [(vdd_link, -0.52), (vdd_link, track_y["vdd"])], 0.4)
-    lay.via(vdd_link, track_y["vdd"], "m2", "m4")
-    reach["vdd"].append(vdd_link)
+    # row A: replica, input pair, loads and mirrors, vdd group
+    rep_n_link, x = group("n", 2.0, 0.0, [plain("xrn", 0.5, 0.15, vt="lvt")], "vss")
+    link("vss", rep_n_link, -0.52)
+    gate_up(placed["xrn"], "rep_mid")
+    drain_up(placed["xrn"], "rep_mid")
+
+    rep_link, x = group("p", x + 4.0, 0.0, [plain("xrp", 1.5, 0.35, vt="lvt")], "rep_top", 3.0)
+    link("rep_top", rep_link, -0.52)
+    gate_up(placed["xrp"], "rep_mid")
+    drain_up(placed["xrp"], "rep_mid")
 
     # input pair ABBA in its own well on tail, a dummy at each end
-    x += 2.0
-    tail_link = x - 2.0
-    pair_start = x
-    tie_gate(place("dummy_left", "p", 4.0, 0.5, 1, "lvt", True))
-    for side in ("sense", "ref", "ref", "sense"):
-        island = place("pair_" + side, "p", 8.0, 0.5, 2, "lvt")
+    pair = [("dummy_left", 4.0, 0.5, 1, "lvt", True)]
+    pair += [("pair_%d" % i, 8.0, 0.5, 2, "lvt", False) for i in range(4)]
+    pair += [("dummy_right", 4.0, 0.5, 1, "lvt", True)]
+    tail_link, x = group("p", x + 4.0, 0.0, pair, "tail", 4.5)
+    link("tail", tail_link, -0.52)
+    tie_gate(placed["dummy_left"])
+    tie_gate(placed["dummy_right"])
+    for i, side in enumerate(("sense", "ref", "ref", "sense")):
+        island = placed["pair_%d" % i]
         gate_up(island, "sum_sense" if side == "sense" else "sum_ref")
         drain_up(island, "load_sens" if side == "sense" else "load_ref")
-    tie_gate(place("dummy_right", "p", 4.0, 0.5, 1, "lvt", True))
-    pair_end = x - 2.0
-    lay.box("m1", tail_link - 0.3, -0.8, pair_end, -0.24)
-    lay.tap("n", pair_start, -0.85, pair_end, -0.44)
-    lay.box("nwell", pair_start - 0.5, -1.03, pair_end + 0.5, 4.5)
-    lay.via(tail_link, -0.52, "m1", "m4")
-    lay.wire("m4", [(tail_link, -0.52), (tail_link, track_y["tail"])], 0.4)
-    lay.via(tail_link, track_y["tail"], "m2", "m4")
-    reach["tail"].append(tail_link)
 
-    # replica PMOS, body on its own source
-    x += 2.0
-    rep_link = x - 2.0
-    rep_start = x
-    replica = place("xrp", "p", 1.5, 0.35, 1, "lvt")
-    gate_up(replica, "rep_mid")
-    drain_up(replica, "rep_mid")
-    rep_end = x - 2.0
-    lay.box("m1", rep_link - 0.3, -0.8, rep_end, -0.24)
-    lay.tap("n", rep_start, -0.85, rep_end, -0.44)
-    lay.box("nwell", rep_start - 0.5, -1.03, rep_end + 0.5, 3.0)
-    lay.via(rep_link, -0.52, "m1", "m4")
-    lay.wire("m4", [(rep_link, -0.52), (rep_link, track_y["rep_top"])], 0.4)
-    lay.via(rep_link, track_y["rep_top"], "m2", "m4")
-    reach["rep_top"].append(rep_link)
-    row_end = x
+    nmos = [("xlds", 1.0, 3.0, 1, "load_sens", "load_sens"), ("xms", 3.0, 3.0, 3, "drive", "load_sens"),
+            ("xldr", 1.0, 3.0, 1, "load_ref", "load_ref"), ("xmr", 3.0, 3.0, 3, "flip", "load_ref")]
+    n_link, x = group("n", x + 4.0, 0.0, [plain(n, w, l, nf) for n, w, l, nf, _, _ in nmos], "vss")
+    link("vss", n_link, -0.52)
+    for name, _, _, _, drain, gate in nmos:
+        gate_up(placed[name], gate)
+        drain_up(placed[name], drain)
+
+    pmos = [("xrsrc", 2.0, 4.0, "rep_top", "vbp"), ("xtail", 2.0, 4.0, "tail", "vbp"),
+            ("xbp", 2.0, 3.0, "bias_p", "bias_p"), ("xbias", 2.0, 3.0, "drive", "bias_p"),
+            ("xflip", 3.0, 3.0, "flip", "flip"), ("xfo", 3.0, 3.0, "drive", "flip")]
+    vdd_link, p_end = group("p", x + 4.0, 0.0, [plain(n, w, l) for n, w, l, _, _ in pmos], "vdd", 3.5)
+    link("vdd", vdd_link, -0.52)
+    for name, _, _, drain, gate in pmos:
+        gate_up(placed[name], gate)
+        drain_up(placed[name], drain)
+    lay.label("m1", "vdd", vdd_link + 2.0, -0.8, vdd_link + 3.0, -0.24)
+
+    # row B: steered sink, output diode, bias and coarse switches under the sinks
+    row_b_devices = [plain("xsteer", 24.0, 1.0, 8), plain("xdrv", 3.0, 1.0), plain("xbn", 3.0, 2.0, 3),
+                     plain("xs4", 4.0, 0.15), plain("xs3", 2.0, 0.15), plain("xs2", 1.0, 0.15),
+                     plain("xs1", 0.5, 0.15), plain("xs0", 0.42, 0.15)]
+    row_b_link, _ = group("n", array_x, row_b, row_b_devices, "vss")
+    link("vss", vss_bus, row_b - 0.52)
+    lay.box("m1", vss_bus - 0.15, row_b - 0.8, array_x, row_b - 0.24)
+    lay.label("m1", "vss", array_x + 1.0, row_b - 0.8, array_x + 2.0, row_b - 0.24)
+
+    steer = placed["xsteer"]
+    gate_up(steer, "drive")
+    drain_box = steer["drain"]
+    steer_x, steer_y = steer["diff"][2] + 0.7, (drain_box[1] + drain_box[3]) / 2
+    lay.box("m2", drain_box[0] - 0.03, steer_y - 0.16, steer_x + 0.13, steer_y + 0.16)
+    lay.via(steer_x, steer_y, "m2", "m3")  # steered sink drain to bot
+    lay.wire("m3", [(steer_x, steer_y), (steer_x, track_y["bot"])], 0.3)
+    lay.via(steer_x, track_y["bot"], "m2", "m3")
+    reach["bot"].append(steer_x)
+    gate_up(placed["xdrv"], "drive")
+    drain_up(placed["xdrv"], "drive")
+    drain_up(placed["xbn"], "bias_p")
+
+    spine_x = {}
+    for bit in range(5):
+        switch = placed["xs%d" % bit]
+        drain = switch["drain"]
+        spine_x["cs%d" % bit] = switch["diff"][2] + 0.7
+        middle = (drain[1] + drain[3]) / 2
+        lay.box("m2", drain[0] - 0.03, middle - 0.16, spine_x["cs%d" % bit] + 0.13, middle + 0.16)
+        lay.via(spine_x["cs%d" % bit], middle, "m2", "m3")
+        gate = switch["gate"]
+        lay.label("m1", "coarse%d" % bit, gate[0], gate[1], gate[2], gate[3])
+        spine_x["cs%d" % bit] = (spine_x["cs%d" % bit], middle)
 
     # -----------------------------------------------------------------------
     # Resistor array
@@ -394,10 +411,15 @@ def cm_loop():
                ("sc", 3, "n3", "cm_sense", 1), ("kd", 6, "vdd", "sum_sense", -1),
                ("rn", 6, "vin", "sum_ref", -1), ("ks", 4, "sum_sense", "vss", 1),
                ("rs", 8, "sum_ref", "vss", 1), ("rg", 3, "ref_gate", "sum_ref", -1)]
-    pitch, length, base = 0.8, 150.0, 28.7
     columns = 2 + sum(count for _, count, _, _, _ in strings)
     heads = [lay.resistor(c * pitch, base, length) for c in range(columns)]
     lay.resistor_field(0, base - 2.08, (columns - 1) * pitch + 0.35, base + length + 2.08)
+
+    def head_down(c, net):
+        lay.wire("m1", [(c * pitch + 0.175, heads[c][0][1]), (c * pitch + 0.175, track_y[net])], 0.25)
+        lay.via(c * pitch + 0.175, track_y[net], "m1", "m2")
+        reach[net].append(c * pitch + 0.175)
+
     top_ends = {}
     column = 1
     for prefix, count, start, end, direction in strings:
@@ -408,25 +430,18 @@ def cm_loop():
                 if side:
                     top_ends[start] = c
                 else:
-                    lay.wire("m1", [(c * pitch + 0.175, heads[c][0][1]), (c * pitch + 0.175, track_y[start])], 0.25)
-                    lay.via(c * pitch + 0.175, track_y[start], "m1", "m2")
-                    reach[start].append(c * pitch + 0.175)
+                    head_down(c, start)
             side = 1 - side
             if k + 1 < count:
                 a, b = sorted((c, cols[k + 1]))
                 lay.box("m1", heads[a][side][0], heads[a][side][1], heads[b][side][2], heads[b][side][3])
-        lay.wire("m1", [(cols[-1] * pitch + 0.175, heads[cols[-1]][0][1]),
-                        (cols[-1] * pitch + 0.175, track_y[end])], 0.25)
-        lay.via(cols[-1] * pitch + 0.175, track_y[end], "m1", "m2")
-        reach[end].append(cols[-1] * pitch + 0.175)
+        head_down(cols[-1], end)
         column += count
 
     # dummies: both heads strapped, lower head to vss
     for c in (0, columns - 1):
         lay.box("m1", c * pitch + 0.05, heads[c][0][1], c * pitch + 0.30, heads[c][1][3])
-        lay.wire("m1", [(c * pitch + 0.175, heads[c][0][1]), (c * pitch + 0.175, track_y["vss"])], 0.25)
-        lay.via(c * pitch + 0.175, track_y["vss"], "m1", "m2")
-        reach["vss"].append(c * pitch + 0.175)
+        head_down(c, "vss")
 
     # ring nodes enter at the top left
     top = base + length + 2.08
@@ -438,20 +453,40 @@ def cm_loop():
         lay.wire("m2", [(-2.0, y), (c * pitch + 0.175, y)], 0.3)
         lay.label("m2", net, -2.0, y - 0.15, -1.5, y + 0.15)
 
-    # ref_gate string head down the right side to the diode
-    c = top_ends["ref_gate"]
-    far = row_end + 2.0
-    y = top + 2.5
-    lay.wire("m1", [(c * pitch + 0.175, heads[c][1][3]), (c * pitch + 0.175, y)], 0.25)
-    lay.via(c * pitch + 0.175, y, "m1", "m4")
-    lay.wire("m4", [(c * pitch + 0.175, y), (far, y), (far, track_y["ref_gate"])], 0.4)
-    lay.via(far, track_y["ref_gate"], "m2", "m4")
-    reach["ref_gate"].append(far)
+    # -----------------------------------------------------------------------
+    # Reference diode at the top of its string
+    # -----------------------------------------------------------------------
+    diode_y = top - 4.5
+    ref_y, vbp_y = top + 0.6, top + 1.4
+    ref_x = top_ends["ref_gate"] * pitch + 0.175
+    gref_link, _ = group("n", array_x + 1.5, diode_y, [plain("xgref", 1.3, 2.0)], "vss")
+    lay.box("m1", vss_bus - 0.15, diode_y - 0.8, array_x + 1.5, diode_y - 0.24)
+    lay.via(vss_bus, diode_y - 0.52, "m1", "m3")
+    gsrc_link, _ = group("p", array_x + 9.5, diode_y, [plain("xgsrc", 2.0, 2.0)], "vdd", 3.0)
+    gate_up(placed["xgref"], "ref_gate", ref_y)
+    drain_up(placed["xgref"], "ref_gate", track=ref_y)
+    drain_up(placed["xgsrc"], "ref_gate", track=ref_y)
+    gate_up(placed["xgsrc"], "vbp", vbp_y)
+    lay.wire("m1", [(ref_x, heads[top_ends["ref_gate"]][1][3]), (ref_x, ref_y)], 0.25)
+    lay.via(ref_x, ref_y, "m1", "m2")
+    lay.wire("m2", [(ref_x, ref_y), (placed["xgsrc"]["diff"][2] + 0.7, ref_y)], 0.3)
+
+    # bias and supply down the gap to the channel
+    gsrc_gate = placed["xgsrc"]["gate"]
+    lay.wire("m2", [(vbp_line, vbp_y), ((gsrc_gate[0] + gsrc_gate[2]) / 2, vbp_y)], 0.3)
+    lay.via(vbp_line, vbp_y, "m2", "m4")
+    lay.wire("m4", [(vbp_line, vbp_y), (vbp_line, track_y["vbp"])], 0.4)
+    lay.via(vbp_line, track_y["vbp"], "m2", "m4")
+    reach["vbp"].append(vbp_line)
+    lay.via(gsrc_link, diode_y - 0.52, "m1", "m4")
+    lay.wire("m4", [(gsrc_link, diode_y - 0.52), (vdd_line, diode_y - 0.52), (vdd_line, track_y["vdd"])], 0.4)
+    lay.via(vdd_line, track_y["vdd"], "m2", "m4")
+    reach["vdd"].append(vdd_line)
 
     # -----------------------------------------------------------------------
     # Sense capacitor under the cm_sense heads
     # -----------------------------------------------------------------------
-    mim_x, mim_y = 20.0, 23.7
+    mim_x, mim_y = 23.0, channel_top + 1.0
     cap = lay.mim(mim_x, mim_y, 2.0, 2.0)
     lay.wire("m4", [(mim_x + 1.0, mim_y + 1.0), (mim_x - 1.5, mim_y + 1.0), (mim_x - 1.5, track_y["cm_sense"])], 0.4)
     lay.via(mim_x - 1.5, track_y["cm_sense"], "m2", "m4")
@@ -463,14 +498,15 @@ def cm_loop():
     # -----------------------------------------------------------------------
     # Sink array
     # -----------------------------------------------------------------------
-    # 11 x 15 unit cells in a ring of dummies. xsrd runs down the middle
+    # 15 x 11 unit cells in a ring of dummies. xsrd runs down the middle
     # column and every other device is placed in pairs about the centre, so
     # each centroid is the array's. Two spare cells close the middle row.
-    rows, cols_n = 11, 15
+    rows, cols_n = 15, 11
+    middle_col, middle_row = cols_n // 2, rows // 2
     grid = {}
-    for r in range(2, 9):
-        grid[(r, 7)] = "xsrd"
-    grid[(5, 0)] = grid[(5, 14)] = "dummy"
+    for r in range(middle_row - 3, middle_row + 4):
+        grid[(r, middle_col)] = "xsrd"
+    grid[(middle_row, 0)] = grid[(middle_row, cols_n - 1)] = "dummy"
     counts = [("xmain", 47), ("xc4", 16), ("xc3", 8), ("xc2", 4), ("xc1", 2), ("xc0", 1)]
     done = {name: 0 for name, _ in counts}
     half = [(r, c) for r in range(rows) for c in range(cols_n)
@@ -482,25 +518,26 @@ def cm_loop():
     source_of = {"xsrd": "vss", "xmain": "vss", "xc4": "cs4", "xc3": "cs3",
                  "xc2": "cs2", "xc1": "cs1", "xc0": "cs0"}
 
-    cell_pitch, row_pitch, top_row = 3.0, 5.75, -3.0
-    bus_x = {"cs0": -1.0, "cs1": -2.0, "cs2": -3.0, "cs3": -4.0, "cs4": -5.0, "vss": -6.0}
-    strap_x = {j: (j + 1) * cell_pitch + 1.29 for j in (3, 7, 11)}
-    right = (cols_n + 2) * cell_pitch - 0.42
+    cell_pitch, row_pitch = 3.0, 5.75
+    lowest = row_b + 14.0
+    strap_x = {j: array_x + (j + 1) * cell_pitch + 1.29 for j in (middle_col - 3, middle_col, middle_col + 3)}
+    right = array_x + (cols_n + 2) * cell_pitch - 0.42
+    spans = {net: [] for net in spine_x}
     for r in range(-1, rows + 1):
-        y = top_row - (rows - r) * row_pitch
+        y = lowest + (r + 1) * row_pitch
         below = y - row_pitch
 
         # channel: substrate tap as the vss line, then the cs tracks
-        lay.box("nsdm", -0.125, y - 0.125, right + 0.125, y + 1.125)
-        lay.tap("p", 0.0, below + 1.75, right, below + 2.16)
-        lay.box("m1", bus_x["vss"] - 0.15, below + 1.81, right, below + 2.10)
-        lay.via(bus_x["vss"], below + 1.955, "m1", "m3")
+        lay.box("nsdm", array_x - 0.125, y - 0.125, right + 0.125, y + 1.125)
+        lay.tap("p", array_x, below + 1.75, right, below + 2.16)
+        lay.box("m1", vss_bus - 0.15, below + 1.81, right, below + 2.10)
+        lay.via(vss_bus, below + 1.955, "m1", "m3")
         ends = {}
         drains = []
         gates = []
         for j in range(-1, cols_n + 1):
             name = grid.get((r, j), "dummy") if 0 <= r < rows and 0 <= j < cols_n else "dummy"
-            cx = (j + 1) * cell_pitch
+            cx = array_x + (j + 1) * cell_pitch
             unit = lay.mos(cx, y, "n", 1.0, 2.0, 1, "", name == "dummy")
             strip = cx + SD / 2
             net = "vss" if name == "dummy" else source_of[name]
@@ -510,7 +547,7 @@ def cm_loop():
                 track = below + 2.55 + 0.6 * int(net[2])
                 lay.box("m1", strip - 0.13, track, strip + 0.13, y - 0.3)
                 lay.via(strip, track, "m1", "m2")
-                ends[net] = max(ends.get(net, strip), strip)
+                ends.setdefault(net, []).append(strip)
             if name == "dummy":
                 tie_gate(unit)
                 continue
@@ -523,14 +560,18 @@ def cm_loop():
                 drains.append(None)
             else:
                 drains.append(unit["drain"])
-        for net, end in ends.items():
+
+        # each cs track reaches only from its own cells to the net's spine
+        for net, strips in ends.items():
             track = below + 2.55 + 0.6 * int(net[2])
-            lay.wire("m2", [(bus_x[net], track), (end, track)], 0.3)
-            lay.via(bus_x[net], track, "m2", "m3")
+            spine = spine_x[net][0]
+            lay.wire("m2", [(min(strips + [spine]), track), (max(strips + [spine]), track)], 0.4)
+            lay.via(spine, track, "m2", "m3")
+            spans[net].append(track)
         if not gates:
             continue
         lay.box("m1", gates[0][0], gates[0][1], gates[-1][2], gates[-1][3])
-        lay.via(strap_x[7], (gates[0][1] + gates[0][3]) / 2, "m1", "m3")
+        lay.via(strap_x[middle_col], (gates[0][1] + gates[0][3]) / 2, "m1", "m3")
 
         # drain line, split around the xsrd column
         runs, run = [], []
@@ -543,40 +584,44 @@ def cm_loop():
                 run.append(drain)
         for run in runs:
             lay.box("m2", run[0][0] - 0.03, y + 0.34, run[-1][2] + 0.03, y + 0.66)
-        for j in (3, 11):
+        for j in (middle_col - 3, middle_col + 3):
             lay.via(strap_x[j], y + 0.5, "m2", "m3")
 
-    # straps and buses up to the channel
-    first = top_row - rows * row_pitch
-    lay.wire("m3", [(strap_x[7], first + 1.335), (strap_x[7], top_row - 2.5)], 0.3)
-    for j in (3, 11):
-        lay.wire("m3", [(strap_x[j], first + 0.5), (strap_x[j], top_row - 1.2)], 0.3)
-        lay.via(strap_x[j], top_row - 1.2, "m3", "m4")
-    lay.via(strap_x[7], top_row - 2.5, "m3", "m4")
-    lay.wire("m4", [(strap_x[7], top_row - 2.5), (-8.0, top_row - 2.5), (-8.0, track_y["sink_ref"])], 0.4)
-    lay.via(-8.0, track_y["sink_ref"], "m2", "m4")
-    reach["sink_ref"].append(-8.0)
-    lay.wire("m4", [(strap_x[11], top_row - 1.2), (-7.0, top_row - 1.2), (-7.0, track_y["bot"])], 0.4)
-    lay.via(-7.0, track_y["bot"], "m2", "m4")
-    reach["bot"].append(-7.0)
-    bottom = top_row - (rows + 2) * row_pitch
-    for net, bx in bus_x.items():
-        lay.wire("m3", [(bx, bottom), (bx, track_y[net])], 0.5)
-        lay.via(bx, track_y[net], "m2", "m3")
-        reach[net].append(bx)
+    # cs spines from the switches up to their highest row
+    for net, (x, y) in spine_x.items():
+        lay.wire("m3", [(x, y), (x, max(spans[net]))], 0.3)
+
+    # straps down to row B: sink_ref to the bias gate, drains to the bot line
+    first, last = lowest + row_pitch, lowest + rows * row_pitch
+    jog_y, bot_y = lowest - 6.6, lowest - 5.6
+    lay.wire("m3", [(strap_x[middle_col], last + 1.335), (strap_x[middle_col], jog_y)], 0.3)
+    lay.via(strap_x[middle_col], jog_y, "m3", "m4")
+    bias_gate = placed["xbn"]["gate"]
+    gate_x, gate_y = (bias_gate[0] + bias_gate[2]) / 2, (bias_gate[1] + bias_gate[3]) / 2
+    lay.wire("m4", [(strap_x[middle_col], jog_y), (gate_x, jog_y), (gate_x, gate_y)], 0.4)
+    lay.via(gate_x, gate_y, "m1", "m4")
+    lay.label("m3", "sink_ref", strap_x[middle_col] - 0.15, first + 2.0, strap_x[middle_col] + 0.15, first + 2.5)
+    for j in (middle_col - 3, middle_col + 3):
+        lay.wire("m3", [(strap_x[j], last + 0.5), (strap_x[j], bot_y)], 0.3)
+        lay.via(strap_x[j], bot_y, "m3", "m4")
+    lay.wire("m4", [(strap_x[middle_col - 3], bot_y), (strap_x[middle_col + 3], bot_y)], 0.4)
+    lay.wire("m4", [(strap_x[middle_col - 3], bot_y), (strap_x[middle_col - 3], track_y["bot"])], 0.4)
+    lay.via(strap_x[middle_col - 3], track_y["bot"], "m2", "m4")
+    reach["bot"].append(strap_x[middle_col - 3])
+
+    # vss bus up the left side of the sinks, from row B to the diode
+    lay.wire("m3", [(vss_bus, row_b - 0.52), (vss_bus, diode_y - 0.52)], 0.5)
 
     # -----------------------------------------------------------------------
     # Tracks and ports
     # -----------------------------------------------------------------------
-    ports = ["bot", "vbp", "sink_ref", "vip", "vin", "coarse4", "coarse3", "coarse2",
-             "coarse1", "coarse0", "cm_sense"]
-    for net in order:
-        points = reach[net] + ([-10.0] if net in ports else [])
-        lay.wire("m2", [(min(points), track_y[net]), (max(points), track_y[net])], 0.3)
-        if net in ports:
-            lay.label("m2", net, -10.0, track_y[net] - 0.15, -9.5, track_y[net] + 0.15)
-    lay.label("m1", "vss", 1.0, -0.8, 2.0, -0.24)
-    lay.label("m1", "vdd", p_start, -0.8, p_start + 1.0, -0.24)
+    for net, y in track_y.items():
+        points = reach[net]
+        lay.wire("m2", [(min(points), y), (max(points), y)], 0.3)
+    for net in ("bot", "vbp", "vip", "vin", "cm_sense"):
+        x = min(reach[net])
+        lay.label("m2", net, x, track_y[net] - 0.15, x + 0.3, track_y[net] + 0.15)
+    lay.label("m1", "vss", 2.0, -0.8, 2.5, -0.24)
     return lay
 
 
