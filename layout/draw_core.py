@@ -256,13 +256,13 @@ def cm_loop():
     # Row A runs under the resistor array, the channel sits between them,
     # and the sink array stands right of the resistors on row B.
     order = ["vbp", "tail", "rep_top", "flip", "load_sens", "load_ref", "rep_mid",
-             "vip", None, "sum_sense", None, "cm_sense", None, "sum_ref", None, "vin",
-             "vdd", "bias_p", "drive", "bot", "vss"]
+             "vip", "vin", "vdd", "bias_p", "drive", "bot", "vss",
+             None, "sum_ref", None, "sum_sense", None, "cm_sense"]
     track_y = {net: 5.6 + 0.6 * i for i, net in enumerate(order) if net}
     channel_top = 5.6 + 0.6 * (len(order) - 1) + 0.15
     reach = {net: [] for net in track_y}
     pitch, length = 0.8, 150.0
-    base = channel_top + 5.2
+    base = channel_top + 2.6
     array_x = 57.0
     row_b = channel_top + 2.0
     vss_bus, vbp_line, vdd_line = array_x - 1.0, array_x - 3.1, array_x - 2.1
@@ -308,7 +308,7 @@ def cm_loop():
     # joins them over its tap.
     placed = {}
 
-    def group(kind, x, y, devices, rail_net, well_top=None, gap=2.0):
+    def group(kind, x, y, devices, rail_net, well_top=None, gap=1.5):
         start = x
         for name, w, l, nf, vt, tied in devices:
             placed[name] = lay.mos(x, y, kind, w, l, nf, vt, tied)
@@ -324,12 +324,12 @@ def cm_loop():
         return (name, w, l, nf, vt, False)
 
     # row A: replica, input pair, loads and mirrors, vdd group
-    rep_n_link, x = group("n", 2.0, 0.0, [plain("xrn", 0.5, 0.15, vt="lvt")], "vss")
+    rep_n_link, x = group("n", 0.3, 0.0, [plain("xrn", 0.5, 0.15, vt="lvt")], "vss")
     link("vss", rep_n_link, -0.52)
     gate_up(placed["xrn"], "rep_mid")
     drain_up(placed["xrn"], "rep_mid")
 
-    rep_link, x = group("p", x + 4.0, 0.0, [plain("xrp", 1.5, 0.35, vt="lvt")], "rep_top", 3.0)
+    rep_link, x = group("p", x + 3.6, 0.0, [plain("xrp", 1.5, 0.35, vt="lvt")], "rep_top", 3.0)
     link("rep_top", rep_link, -0.52)
     gate_up(placed["xrp"], "rep_mid")
     drain_up(placed["xrp"], "rep_mid")
@@ -338,7 +338,7 @@ def cm_loop():
     pair = [("dummy_left", 4.0, 0.5, 1, "lvt", True)]
     pair += [("pair_%d" % i, 8.0, 0.5, 2, "lvt", False) for i in range(4)]
     pair += [("dummy_right", 4.0, 0.5, 1, "lvt", True)]
-    tail_link, x = group("p", x + 4.0, 0.0, pair, "tail", 4.5)
+    tail_link, x = group("p", x + 3.6, 0.0, pair, "tail", 4.5)
     link("tail", tail_link, -0.52)
     tie_gate(placed["dummy_left"])
     tie_gate(placed["dummy_right"])
@@ -349,7 +349,7 @@ def cm_loop():
 
     nmos = [("xlds", 1.0, 3.0, 1, "load_sens", "load_sens"), ("xms", 3.0, 3.0, 3, "drive", "load_sens"),
             ("xldr", 1.0, 3.0, 1, "load_ref", "load_ref"), ("xmr", 3.0, 3.0, 3, "flip", "load_ref")]
-    n_link, x = group("n", x + 4.0, 0.0, [plain(n, w, l, nf) for n, w, l, nf, _, _ in nmos], "vss")
+    n_link, x = group("n", x + 3.6, 0.0, [plain(n, w, l, nf) for n, w, l, nf, _, _ in nmos], "vss")
     link("vss", n_link, -0.52)
     for name, _, _, _, drain, gate in nmos:
         gate_up(placed[name], gate)
@@ -358,7 +358,7 @@ def cm_loop():
     pmos = [("xrsrc", 2.0, 4.0, "rep_top", "vbp"), ("xtail", 2.0, 4.0, "tail", "vbp"),
             ("xbp", 2.0, 3.0, "bias_p", "bias_p"), ("xbias", 2.0, 3.0, "drive", "bias_p"),
             ("xflip", 3.0, 3.0, "flip", "flip"), ("xfo", 3.0, 3.0, "drive", "flip")]
-    vdd_link, p_end = group("p", x + 4.0, 0.0, [plain(n, w, l) for n, w, l, _, _ in pmos], "vdd", 3.5)
+    vdd_link, p_end = group("p", x + 3.6, 0.0, [plain(n, w, l) for n, w, l, _, _ in pmos], "vdd", 3.5)
     link("vdd", vdd_link, -0.52)
     for name, _, _, drain, gate in pmos:
         gate_up(placed[name], gate)
@@ -369,7 +369,7 @@ def cm_loop():
     row_b_devices = [plain("xsteer", 24.0, 1.0, 8), plain("xdrv", 3.0, 1.0), plain("xbn", 3.0, 2.0, 3),
                      plain("xs4", 4.0, 0.15), plain("xs3", 2.0, 0.15), plain("xs2", 1.0, 0.15),
                      plain("xs1", 0.5, 0.15), plain("xs0", 0.42, 0.15)]
-    row_b_link, _ = group("n", array_x, row_b, row_b_devices, "vss")
+    row_b_link, _ = group("n", array_x, row_b, row_b_devices, "vss", gap=2.0)
     link("vss", vss_bus, row_b - 0.52)
     lay.box("m1", vss_bus - 0.15, row_b - 0.8, array_x, row_b - 0.24)
     lay.label("m1", "vss", array_x + 1.0, row_b - 0.8, array_x + 2.0, row_b - 0.24)
@@ -484,13 +484,16 @@ def cm_loop():
     reach["vdd"].append(vdd_line)
 
     # -----------------------------------------------------------------------
-    # Sense capacitor under the cm_sense heads
+    # Sense capacitor over the sum tracks
     # -----------------------------------------------------------------------
-    mim_x, mim_y = 23.0, channel_top + 1.0
-    cap = lay.mim(mim_x, mim_y, 2.0, 2.0)
-    lay.wire("m4", [(mim_x + 1.0, mim_y + 1.0), (mim_x - 1.5, mim_y + 1.0), (mim_x - 1.5, track_y["cm_sense"])], 0.4)
-    lay.via(mim_x - 1.5, track_y["cm_sense"], "m2", "m4")
-    reach["cm_sense"].append(mim_x - 1.5)
+    # The tracks above vss carry only the pair's gate drops, which stay
+    # left of the plates.
+    mim_x, mim_y = 25.5, track_y["vss"] + 2.0
+    lay.mim(mim_x, mim_y, 2.0, 2.0)
+    cm_x = mim_x + 3.7
+    lay.wire("m4", [(mim_x + 1.0, mim_y + 1.0), (cm_x, mim_y + 1.0), (cm_x, track_y["cm_sense"])], 0.4)
+    lay.via(cm_x, track_y["cm_sense"], "m2", "m4")
+    reach["cm_sense"].append(cm_x)
     lay.wire("m3", [(mim_x + 1.0, mim_y), (mim_x + 1.0, track_y["vss"])], 0.5)
     lay.via(mim_x + 1.0, track_y["vss"], "m2", "m3")
     reach["vss"].append(mim_x + 1.0)
@@ -621,7 +624,7 @@ def cm_loop():
     for net in ("bot", "vbp", "vip", "vin", "cm_sense"):
         x = min(reach[net])
         lay.label("m2", net, x, track_y[net] - 0.15, x + 0.3, track_y[net] + 0.15)
-    lay.label("m1", "vss", 2.0, -0.8, 2.5, -0.24)
+    lay.label("m1", "vss", 0.3, -0.8, 0.8, -0.24)
     return lay
 
 
