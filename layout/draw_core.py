@@ -344,8 +344,13 @@ def cm_loop():
     tie_gate(placed["dummy_right"])
     for i, side in enumerate(("sense", "ref", "ref", "sense")):
         island = placed["pair_%d" % i]
-        gate_up(island, "sum_sense" if side == "sense" else "sum_ref")
+        if i != 2:
+            gate_up(island, "sum_sense" if side == "sense" else "sum_ref")
         drain_up(island, "load_sens" if side == "sense" else "load_ref")
+
+    # the two inner islands share one gate drop
+    inner = (placed["pair_1"]["gate"], placed["pair_2"]["gate"])
+    lay.box("m1", inner[0][0], inner[0][1], inner[1][2], inner[1][3])
 
     nmos = [("xlds", 1.0, 3.0, 1, "load_sens", "load_sens"), ("xms", 3.0, 3.0, 3, "drive", "load_sens"),
             ("xldr", 1.0, 3.0, 1, "load_ref", "load_ref"), ("xmr", 3.0, 3.0, 3, "flip", "load_ref")]
@@ -620,7 +625,7 @@ def cm_loop():
     # -----------------------------------------------------------------------
     for net, y in track_y.items():
         points = reach[net]
-        lay.wire("m2", [(min(points), y), (max(points), y)], 0.3)
+        lay.wire("m2", [(min(points), y), (max(points), y)], 0.2 if net.startswith(("sum", "cm")) else 0.3)
     for net in ("bot", "vbp", "vip", "vin", "cm_sense"):
         x = min(reach[net])
         lay.label("m2", net, x, track_y[net] - 0.15, x + 0.3, track_y[net] + 0.15)
