@@ -263,9 +263,9 @@ def cm_loop():
     reach = {net: [] for net in track_y}
     pitch, length = 0.8, 150.0
     base = channel_top + 2.6
-    array_x = 57.0
+    array_x = 53.6
     row_b = channel_top + 2.0
-    vss_bus, vbp_line, vdd_line = array_x - 1.0, array_x - 3.1, array_x - 2.1
+    vss_bus, vbp_line, vdd_line = array_x - 0.55, array_x + 0.7, array_x + 1.7
 
     def up_m3(net, x, y, low, track=None):
         track = track_y[net] if track is None else track
@@ -282,7 +282,12 @@ def cm_loop():
     def drain_up(device, net, x=None, track=None):
         drain = device["drain"]
         middle = (drain[1] + drain[3]) / 2
-        x = device["diff"][2] + 0.7 if x is None else x
+        if x is None:
+            x = device["diff"][2] + 0.7
+            # land on a drop of the same net that would sit too close
+            for other in reach.get(net, []) if track is None else []:
+                if abs(other - x) < 0.8 and other > device["diff"][2] + 0.45:
+                    x = other
         lay.box("m2", drain[0] - 0.03, middle - 0.16, x + 0.13, middle + 0.16)
         up_m3(net, x, middle, "m2", track)
 
@@ -308,13 +313,13 @@ def cm_loop():
     # joins them over its tap.
     placed = {}
 
-    def group(kind, x, y, devices, rail_net, well_top=None, gap=1.5):
+    def group(kind, x, y, devices, rail_net, well_top=None, gap=1.2, rail=2.3):
         start = x
         for name, w, l, nf, vt, tied in devices:
             placed[name] = lay.mos(x, y, kind, w, l, nf, vt, tied)
             x += placed[name]["width"] + gap
         end = x - gap
-        lay.box("m1", start - 2.3, y - 0.8, end, y - 0.24)
+        lay.box("m1", start - rail, y - 0.8, end, y - 0.24)
         lay.tap("n" if kind == "p" else "p", start, y - 0.85, end, y - 0.44)
         if well_top is not None:
             lay.box("nwell", start - 0.5, y - 1.03, end + 0.5, y + well_top)
@@ -324,8 +329,8 @@ def cm_loop():
         return (name, w, l, nf, vt, False)
 
     # row A: replica, input pair, loads and mirrors, vdd group
-    rep_n_link, x = group("n", 0.3, 0.0, [plain("xrn", 0.5, 0.15, vt="lvt")], "vss")
-    link("vss", rep_n_link, -0.52)
+    _, x = group("n", 1.3, 0.0, [plain("xrn", 0.5, 0.15, vt="lvt")], "vss", rail=1.3)
+    link("vss", 0.3, -0.52)
     gate_up(placed["xrn"], "rep_mid")
     drain_up(placed["xrn"], "rep_mid")
 
@@ -374,9 +379,8 @@ def cm_loop():
     row_b_devices = [plain("xsteer", 24.0, 1.0, 8), plain("xdrv", 3.0, 1.0), plain("xbn", 3.0, 2.0, 3),
                      plain("xs4", 4.0, 0.15), plain("xs3", 2.0, 0.15), plain("xs2", 1.0, 0.15),
                      plain("xs1", 0.5, 0.15), plain("xs0", 0.42, 0.15)]
-    row_b_link, _ = group("n", array_x, row_b, row_b_devices, "vss", gap=2.0)
+    group("n", array_x, row_b, row_b_devices, "vss", gap=2.0, rail=0.7)
     link("vss", vss_bus, row_b - 0.52)
-    lay.box("m1", vss_bus - 0.15, row_b - 0.8, array_x, row_b - 0.24)
     lay.label("m1", "vss", array_x + 1.0, row_b - 0.8, array_x + 2.0, row_b - 0.24)
 
     steer = placed["xsteer"]
@@ -455,8 +459,8 @@ def cm_loop():
         y = top + 0.6 + 0.6 * i
         lay.wire("m1", [(c * pitch + 0.175, heads[c][1][3]), (c * pitch + 0.175, y)], 0.25)
         lay.via(c * pitch + 0.175, y, "m1", "m2")
-        lay.wire("m2", [(-2.0, y), (c * pitch + 0.175, y)], 0.3)
-        lay.label("m2", net, -2.0, y - 0.15, -1.5, y + 0.15)
+        lay.wire("m2", [(0.0, y), (c * pitch + 0.175, y)], 0.3)
+        lay.label("m2", net, 0.0, y - 0.15, 0.5, y + 0.15)
 
     # -----------------------------------------------------------------------
     # Reference diode at the top of its string
@@ -464,8 +468,7 @@ def cm_loop():
     diode_y = top - 4.5
     ref_y, vbp_y = top + 0.6, top + 1.4
     ref_x = top_ends["ref_gate"] * pitch + 0.175
-    gref_link, _ = group("n", array_x + 1.5, diode_y, [plain("xgref", 1.3, 2.0)], "vss")
-    lay.box("m1", vss_bus - 0.15, diode_y - 0.8, array_x + 1.5, diode_y - 0.24)
+    group("n", array_x + 1.5, diode_y, [plain("xgref", 1.3, 2.0)], "vss", rail=2.2)
     lay.via(vss_bus, diode_y - 0.52, "m1", "m3")
     gsrc_link, _ = group("p", array_x + 9.5, diode_y, [plain("xgsrc", 2.0, 2.0)], "vdd", 3.0)
     gate_up(placed["xgref"], "ref_gate", ref_y)
@@ -629,7 +632,7 @@ def cm_loop():
     for net in ("bot", "vbp", "vip", "vin", "cm_sense"):
         x = min(reach[net])
         lay.label("m2", net, x, track_y[net] - 0.15, x + 0.3, track_y[net] + 0.15)
-    lay.label("m1", "vss", 0.3, -0.8, 0.8, -0.24)
+    lay.label("m1", "vss", 1.3, -0.8, 1.8, -0.24)
     return lay
 
 
