@@ -255,11 +255,11 @@ def cm_loop():
     # -----------------------------------------------------------------------
     # Row A runs under the resistor array, the channel sits between them,
     # and the sink array stands right of the resistors on row B.
-    order = ["vbp", "tail", "rep_top", "flip", "load_sens", "load_ref", "rep_mid",
-             "vip", "vin", "vdd", "bias_p", "drive", "bot", "vss",
+    order = ["tail", "rep_top", "flip", "load_sens", "load_ref", "rep_mid", "vip",
+             "vin", "bias_p", "drive", "vbp", "vdd", "bot", "vss",
              None, "sum_ref", None, "sum_sense", None, "cm_sense"]
-    track_y = {net: 5.6 + 0.6 * i for i, net in enumerate(order) if net}
-    channel_top = 5.6 + 0.6 * (len(order) - 1) + 0.15
+    track_y = {net: 5.0 + 0.6 * i for i, net in enumerate(order) if net}
+    channel_top = 5.0 + 0.6 * (len(order) - 1) + 0.15
     reach = {net: [] for net in track_y}
     pitch, length = 0.8, 150.0
     base = channel_top + 2.6
@@ -313,7 +313,7 @@ def cm_loop():
     # joins them over its tap.
     placed = {}
 
-    def group(kind, x, y, devices, rail_net, well_top=None, gap=1.2, rail=2.3):
+    def group(kind, x, y, devices, rail_net, well_top=None, gap=1.0, rail=2.3):
         start = x
         for name, w, l, nf, vt, tied in devices:
             placed[name] = lay.mos(x, y, kind, w, l, nf, vt, tied)
@@ -496,15 +496,13 @@ def cm_loop():
     # -----------------------------------------------------------------------
     # The tracks above vss carry only the pair's gate drops, which stay
     # left of the plates.
-    mim_x, mim_y = 25.5, track_y["vss"] + 2.0
+    mim_x, mim_y = n_link - 1.0, track_y["vss"] + 2.0
     lay.mim(mim_x, mim_y, 2.0, 2.0)
     cm_x = mim_x + 3.7
     lay.wire("m4", [(mim_x + 1.0, mim_y + 1.0), (cm_x, mim_y + 1.0), (cm_x, track_y["cm_sense"])], 0.4)
     lay.via(cm_x, track_y["cm_sense"], "m2", "m4")
     reach["cm_sense"].append(cm_x)
-    lay.wire("m3", [(mim_x + 1.0, mim_y), (mim_x + 1.0, track_y["vss"])], 0.5)
-    lay.via(mim_x + 1.0, track_y["vss"], "m2", "m3")
-    reach["vss"].append(mim_x + 1.0)
+    lay.wire("m3", [(n_link, mim_y), (n_link, track_y["vss"])], 0.5)
 
     # -----------------------------------------------------------------------
     # Sink array
