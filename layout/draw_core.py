@@ -251,10 +251,12 @@ def cm_loop():
     lay = Layout("cm_loop")
 
     # -----------------------------------------------------------------------
-    # Floorplan
+    # Floorplan and shared channel
     # -----------------------------------------------------------------------
-    # Row A runs under the resistor array, the channel sits between them,
-    # and the sink array stands right of the resistors on row B.
+    # Row A runs under the resistor array with one m2 track a net above it.
+    # Row B and the sink array stand right of the resistors over the same
+    # channel. Sense nets take the top tracks, each with a free track on
+    # either side, so their resistor drops stay short.
     order = ["tail", "rep_top", "flip", "load_sens", "load_ref", "rep_mid", "vip",
              "vin", "bias_p", "drive", "vbp", "vdd", "bot", "vss",
              None, "sum_ref", None, "sum_sense", None, "cm_sense"]
@@ -310,10 +312,11 @@ def cm_loop():
     # Device rows
     # -----------------------------------------------------------------------
     # Every source bar sits 0.5..0.24 below its row, so one m1 rail a group
-    # joins them over its tap.
+    # joins them over its tap. A group's link to the channel is 2 um left
+    # of its first device.
     placed = {}
 
-    def group(kind, x, y, devices, rail_net, well_top=None, gap=1.0, rail=2.3):
+    def group(kind, x, y, devices, well_top=None, gap=1.0, rail=2.3):
         start = x
         for name, w, l, nf, vt, tied in devices:
             placed[name] = lay.mos(x, y, kind, w, l, nf, vt, tied)
@@ -328,13 +331,13 @@ def cm_loop():
     def plain(name, w, l, nf=1, vt=""):
         return (name, w, l, nf, vt, False)
 
-    # row A: replica, input pair, loads and mirrors, vdd group
-    _, x = group("n", 1.3, 0.0, [plain("xrn", 0.5, 0.15, vt="lvt")], "vss", rail=1.3)
+    # row A: replica under its string, input pair, loads and mirrors, vdd group
+    _, x = group("n", 1.3, 0.0, [plain("xrn", 0.5, 0.15, vt="lvt")], rail=1.3)
     link("vss", 0.3, -0.52)
     gate_up(placed["xrn"], "rep_mid")
     drain_up(placed["xrn"], "rep_mid")
 
-    rep_link, x = group("p", x + 3.6, 0.0, [plain("xrp", 1.5, 0.35, vt="lvt")], "rep_top", 3.0)
+    rep_link, x = group("p", x + 3.6, 0.0, [plain("xrp", 1.5, 0.35, vt="lvt")], 3.0)
     link("rep_top", rep_link, -0.52)
     gate_up(placed["xrp"], "rep_mid")
     drain_up(placed["xrp"], "rep_mid")
@@ -343,7 +346,7 @@ def cm_loop():
     pair = [("dummy_left", 4.0, 0.5, 1, "lvt", True)]
     pair += [("pair_%d" % i, 8.0, 0.5, 2, "lvt", False) for i in range(4)]
     pair += [("dummy_right", 4.0, 0.5, 1, "lvt", True)]
-    tail_link, x = group("p", x + 3.6, 0.0, pair, "tail", 4.5)
+    tail_link, x = group("p", x + 3.6, 0.0, pair, 4.5)
     link("tail", tail_link, -0.52)
     tie_gate(placed["dummy_left"])
     tie_gate(placed["dummy_right"])
@@ -353,13 +356,13 @@ def cm_loop():
             gate_up(island, "sum_sense" if side == "sense" else "sum_ref")
         drain_up(island, "load_sens" if side == "sense" else "load_ref")
 
-    # the two inner islands share one gate drop
+    # inner islands share one gate drop
     inner = (placed["pair_1"]["gate"], placed["pair_2"]["gate"])
     lay.box("m1", inner[0][0], inner[0][1], inner[1][2], inner[1][3])
 
     nmos = [("xlds", 1.0, 3.0, 1, "load_sens", "load_sens"), ("xms", 3.0, 3.0, 3, "drive", "load_sens"),
             ("xldr", 1.0, 3.0, 1, "load_ref", "load_ref"), ("xmr", 3.0, 3.0, 3, "flip", "load_ref")]
-    n_link, x = group("n", x + 3.6, 0.0, [plain(n, w, l, nf) for n, w, l, nf, _, _ in nmos], "vss")
+    n_link, x = group("n", x + 3.6, 0.0, [plain(n, w, l, nf) for n, w, l, nf, _, _ in nmos])
     link("vss", n_link, -0.52)
     for name, _, _, _, drain, gate in nmos:
         gate_up(placed[name], gate)
@@ -368,18 +371,18 @@ def cm_loop():
     pmos = [("xrsrc", 2.0, 4.0, "rep_top", "vbp"), ("xtail", 2.0, 4.0, "tail", "vbp"),
             ("xbp", 2.0, 3.0, "bias_p", "bias_p"), ("xbias", 2.0, 3.0, "drive", "bias_p"),
             ("xflip", 3.0, 3.0, "flip", "flip"), ("xfo", 3.0, 3.0, "drive", "flip")]
-    vdd_link, p_end = group("p", x + 3.6, 0.0, [plain(n, w, l) for n, w, l, _, _ in pmos], "vdd", 3.5)
+    vdd_link, _ = group("p", x + 3.6, 0.0, [plain(n, w, l) for n, w, l, _, _ in pmos], 3.5)
     link("vdd", vdd_link, -0.52)
     for name, _, _, drain, gate in pmos:
         gate_up(placed[name], gate)
         drain_up(placed[name], drain)
     lay.label("m1", "vdd", vdd_link + 2.0, -0.8, vdd_link + 3.0, -0.24)
 
-    # row B: steered sink, output diode, bias and coarse switches under the sinks
+    # row B: steered sink, output diode, bias and coarse switches
     row_b_devices = [plain("xsteer", 24.0, 1.0, 8), plain("xdrv", 3.0, 1.0), plain("xbn", 3.0, 2.0, 3),
                      plain("xs4", 4.0, 0.15), plain("xs3", 2.0, 0.15), plain("xs2", 1.0, 0.15),
                      plain("xs1", 0.5, 0.15), plain("xs0", 0.42, 0.15)]
-    group("n", array_x, row_b, row_b_devices, "vss", gap=2.0, rail=0.7)
+    group("n", array_x, row_b, row_b_devices, gap=2.0, rail=0.7)
     link("vss", vss_bus, row_b - 0.52)
     lay.label("m1", "vss", array_x + 1.0, row_b - 0.8, array_x + 2.0, row_b - 0.24)
 
@@ -396,17 +399,17 @@ def cm_loop():
     drain_up(placed["xdrv"], "drive")
     drain_up(placed["xbn"], "bias_p")
 
-    spine_x = {}
+
+    # coarse switches, each drain the foot of its cs spine
+    spines = {}
     for bit in range(5):
         switch = placed["xs%d" % bit]
         drain = switch["drain"]
-        spine_x["cs%d" % bit] = switch["diff"][2] + 0.7
-        middle = (drain[1] + drain[3]) / 2
-        lay.box("m2", drain[0] - 0.03, middle - 0.16, spine_x["cs%d" % bit] + 0.13, middle + 0.16)
-        lay.via(spine_x["cs%d" % bit], middle, "m2", "m3")
-        gate = switch["gate"]
-        lay.label("m1", "coarse%d" % bit, gate[0], gate[1], gate[2], gate[3])
-        spine_x["cs%d" % bit] = (spine_x["cs%d" % bit], middle)
+        x, y = switch["diff"][2] + 0.7, (drain[1] + drain[3]) / 2
+        lay.box("m2", drain[0] - 0.03, y - 0.16, x + 0.13, y + 0.16)
+        lay.via(x, y, "m2", "m3")
+        spines["cs%d" % bit] = (x, y)
+        lay.label("m1", "coarse%d" % bit, *switch["gate"])
 
     # -----------------------------------------------------------------------
     # Resistor array
@@ -468,9 +471,9 @@ def cm_loop():
     diode_y = top - 4.5
     ref_y, vbp_y = top + 0.6, top + 1.4
     ref_x = top_ends["ref_gate"] * pitch + 0.175
-    group("n", array_x + 1.5, diode_y, [plain("xgref", 1.3, 2.0)], "vss", rail=2.2)
+    group("n", array_x + 1.5, diode_y, [plain("xgref", 1.3, 2.0)], rail=2.2)
     lay.via(vss_bus, diode_y - 0.52, "m1", "m3")
-    gsrc_link, _ = group("p", array_x + 9.5, diode_y, [plain("xgsrc", 2.0, 2.0)], "vdd", 3.0)
+    gsrc_link, _ = group("p", array_x + 9.5, diode_y, [plain("xgsrc", 2.0, 2.0)], 3.0)
     gate_up(placed["xgref"], "ref_gate", ref_y)
     drain_up(placed["xgref"], "ref_gate", track=ref_y)
     drain_up(placed["xgsrc"], "ref_gate", track=ref_y)
@@ -479,7 +482,7 @@ def cm_loop():
     lay.via(ref_x, ref_y, "m1", "m2")
     lay.wire("m2", [(ref_x, ref_y), (placed["xgsrc"]["diff"][2] + 0.7, ref_y)], 0.3)
 
-    # bias and supply down the gap to the channel
+    # bias and supply down over the sinks' left dummy column
     gsrc_gate = placed["xgsrc"]["gate"]
     lay.wire("m2", [(vbp_line, vbp_y), ((gsrc_gate[0] + gsrc_gate[2]) / 2, vbp_y)], 0.3)
     lay.via(vbp_line, vbp_y, "m2", "m4")
@@ -494,8 +497,8 @@ def cm_loop():
     # -----------------------------------------------------------------------
     # Sense capacitor over the sum tracks
     # -----------------------------------------------------------------------
-    # The tracks above vss carry only the pair's gate drops, which stay
-    # left of the plates.
+    # The capacitor sits on the mirror group's vss link. Only the pair's
+    # gate drops reach the tracks under it, and they stay 3 um to the left.
     mim_x, mim_y = n_link - 1.0, track_y["vss"] + 2.0
     lay.mim(mim_x, mim_y, 2.0, 2.0)
     cm_x = mim_x + 3.7
@@ -531,7 +534,7 @@ def cm_loop():
     lowest = row_b + 14.0
     strap_x = {j: array_x + (j + 1) * cell_pitch + 1.29 for j in (middle_col - 3, middle_col, middle_col + 3)}
     right = array_x + (cols_n + 2) * cell_pitch - 0.42
-    spans = {net: [] for net in spine_x}
+    spans = {net: [] for net in spines}
     for r in range(-1, rows + 1):
         y = lowest + (r + 1) * row_pitch
         below = y - row_pitch
@@ -570,10 +573,11 @@ def cm_loop():
             else:
                 drains.append(unit["drain"])
 
-        # each cs track reaches only from its own cells to the net's spine
+        # cs tracks from the spine to the row's own cells only
+        # They are 0.4 wide so that via pads 0.37 apart leave no notch.
         for net, strips in ends.items():
             track = below + 2.55 + 0.6 * int(net[2])
-            spine = spine_x[net][0]
+            spine = spines[net][0]
             lay.wire("m2", [(min(strips + [spine]), track), (max(strips + [spine]), track)], 0.4)
             lay.via(spine, track, "m2", "m3")
             spans[net].append(track)
@@ -597,7 +601,7 @@ def cm_loop():
             lay.via(strap_x[j], y + 0.5, "m2", "m3")
 
     # cs spines from the switches up to their highest row
-    for net, (x, y) in spine_x.items():
+    for net, (x, y) in spines.items():
         lay.wire("m3", [(x, y), (x, max(spans[net]))], 0.3)
 
     # straps down to row B: sink_ref to the bias gate, drains to the bot line
@@ -624,6 +628,7 @@ def cm_loop():
     # -----------------------------------------------------------------------
     # Tracks and ports
     # -----------------------------------------------------------------------
+    # sense tracks narrow, which takes fringe load off them
     for net, y in track_y.items():
         points = reach[net]
         lay.wire("m2", [(min(points), y), (max(points), y)], 0.2 if net.startswith(("sum", "cm")) else 0.3)
