@@ -257,14 +257,14 @@ def cm_loop():
     # Row B and the sink array stand right of the resistors over the same
     # channel. Sense nets take the top tracks, each with a free track on
     # either side, so their resistor drops stay short.
-    order = ["tail", "rep_top", "flip", "load_sens", "load_ref", "rep_mid", "vip",
-             "vin", "bias_p", "drive", "vbp", "vdd", "bot", "vss",
+    order = ["tail", "rep_top", "flip", "load_sens", "load_ref", "rep_mid",
+             "bias_p", "drive", "vbp", "vdd", "bot", "vss",
              None, "sum_ref", None, "sum_sense", None, "cm_sense"]
     track_y = {net: 5.0 + 0.6 * i for i, net in enumerate(order) if net}
     channel_top = 5.0 + 0.6 * (len(order) - 1) + 0.15
     reach = {net: [] for net in track_y}
     pitch, length = 0.8, 150.0
-    base = channel_top + 2.6
+    base = channel_top + 0.1
     array_x = 53.6
     row_b = channel_top + 2.0
     vss_bus, vbp_line, vdd_line = array_x - 0.55, array_x + 0.7, array_x + 1.7
@@ -441,6 +441,8 @@ def cm_loop():
             if k == 0:
                 if side:
                     top_ends[start] = c
+                elif start in ("vip", "vin"):
+                    lay.label("m1", start, *heads[c][0])
                 else:
                     head_down(c, start)
             side = 1 - side
@@ -632,7 +634,7 @@ def cm_loop():
     for net, y in track_y.items():
         points = reach[net]
         lay.wire("m2", [(min(points), y), (max(points), y)], 0.2 if net.startswith(("sum", "cm")) else 0.3)
-    for net in ("bot", "vbp", "vip", "vin", "cm_sense"):
+    for net in ("bot", "vbp", "cm_sense"):
         x = min(reach[net])
         lay.label("m2", net, x, track_y[net] - 0.15, x + 0.3, track_y[net] + 0.15)
     lay.label("m1", "vss", 1.3, -0.8, 1.8, -0.24)
