@@ -457,12 +457,11 @@ def cm_loop():
         lay.box("m1", c * pitch + 0.05, heads[c][0][1], c * pitch + 0.30, heads[c][1][3])
         head_down(c, "vss")
 
-    # ring nodes enter at the top left
+    # ring nodes enter at the top left, over the upper heads
     top = base + length + 2.08
     for i, net in enumerate(("n1", "n2", "n3")):
         c = top_ends[net]
-        y = top + 0.6 + 0.6 * i
-        lay.wire("m1", [(c * pitch + 0.175, heads[c][1][3]), (c * pitch + 0.175, y)], 0.25)
+        y = top - 0.4 - 0.6 * i
         lay.via(c * pitch + 0.175, y, "m1", "m2")
         lay.wire("m2", [(0.0, y), (c * pitch + 0.175, y)], 0.3)
         lay.label("m2", net, 0.0, y - 0.15, 0.5, y + 0.15)
@@ -471,7 +470,7 @@ def cm_loop():
     # Reference diode at the top of its string
     # -----------------------------------------------------------------------
     diode_y = top - 4.5
-    ref_y, vbp_y = top + 0.6, top + 1.4
+    ref_y, vbp_y = top - 1.0, top - 0.3
     ref_x = top_ends["ref_gate"] * pitch + 0.175
     group("n", array_x + 1.5, diode_y, [plain("xgref", 1.3, 2.0)], rail=2.2)
     lay.via(vss_bus, diode_y - 0.52, "m1", "m3")
@@ -480,7 +479,6 @@ def cm_loop():
     drain_up(placed["xgref"], "ref_gate", track=ref_y)
     drain_up(placed["xgsrc"], "ref_gate", track=ref_y)
     gate_up(placed["xgsrc"], "vbp", vbp_y)
-    lay.wire("m1", [(ref_x, heads[top_ends["ref_gate"]][1][3]), (ref_x, ref_y)], 0.25)
     lay.via(ref_x, ref_y, "m1", "m2")
     lay.wire("m2", [(ref_x, ref_y), (placed["xgsrc"]["diff"][2] + 0.7, ref_y)], 0.3)
 
