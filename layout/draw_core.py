@@ -312,13 +312,14 @@ def cm_loop():
     # Device rows
     # -----------------------------------------------------------------------
     # Every source bar sits 0.5..0.24 below its row, so one m1 rail a group
-    # joins them over its tap. A group's link to the channel is 2 um left
-    # of its first device.
+    # joins them over its tap. A group's link to the channel rises from
+    # under its first source strip, or 2 um left of a lone device.
     placed = {}
 
-    def group(kind, x, y, devices, well_top=None, gap=1.0, rail=2.3):
+    def group(kind, x, y, devices, well_top=None, gap=1.0, rail=2.3, inside=False, shift=None):
         start = x
         for name, w, l, nf, vt, tied in devices:
+            x += (shift or {}).get(name, 0.0)
             placed[name] = lay.mos(x, y, kind, w, l, nf, vt, tied)
             x += placed[name]["width"] + gap
         end = x - gap
@@ -326,7 +327,7 @@ def cm_loop():
         lay.tap("n" if kind == "p" else "p", start, y - 0.85, end, y - 0.44)
         if well_top is not None:
             lay.box("nwell", start - 0.5, y - 1.03, end + 0.5, y + well_top)
-        return start - 2.0, end
+        return (start + SD / 2 if inside else start - 2.0), end
 
     def plain(name, w, l, nf=1, vt=""):
         return (name, w, l, nf, vt, False)
@@ -346,7 +347,7 @@ def cm_loop():
     pair = [("dummy_left", 4.0, 0.5, 1, "lvt", True)]
     pair += [("pair_%d" % i, 8.0, 0.5, 2, "lvt", False) for i in range(4)]
     pair += [("dummy_right", 4.0, 0.5, 1, "lvt", True)]
-    tail_link, x = group("p", x + 3.6, 0.0, pair, 4.5)
+    tail_link, x = group("p", x + 2.4, 0.0, pair, 4.5, rail=0.3, inside=True)
     link("tail", tail_link, -0.52)
     tie_gate(placed["dummy_left"])
     tie_gate(placed["dummy_right"])
@@ -362,7 +363,7 @@ def cm_loop():
 
     nmos = [("xlds", 1.0, 3.0, 1, "load_sens", "load_sens"), ("xms", 3.0, 3.0, 3, "drive", "load_sens"),
             ("xldr", 1.0, 3.0, 1, "load_ref", "load_ref"), ("xmr", 3.0, 3.0, 3, "flip", "load_ref")]
-    n_link, x = group("n", x + 3.6, 0.0, [plain(n, w, l, nf) for n, w, l, nf, _, _ in nmos])
+    n_link, x = group("n", x + 1.8, 0.0, [plain(n, w, l, nf) for n, w, l, nf, _, _ in nmos], rail=0.3, inside=True)
     link("vss", n_link, -0.52)
     for name, _, _, _, drain, gate in nmos:
         gate_up(placed[name], gate)
@@ -371,18 +372,19 @@ def cm_loop():
     pmos = [("xrsrc", 2.0, 4.0, "rep_top", "vbp"), ("xtail", 2.0, 4.0, "tail", "vbp"),
             ("xbp", 2.0, 3.0, "bias_p", "bias_p"), ("xbias", 2.0, 3.0, "drive", "bias_p"),
             ("xflip", 3.0, 3.0, "flip", "flip"), ("xfo", 3.0, 3.0, "drive", "flip")]
-    vdd_link, _ = group("p", x + 3.6, 0.0, [plain(n, w, l) for n, w, l, _, _ in pmos], 3.5)
+    vdd_link, _ = group("p", x + 1.8, 0.0, [plain(n, w, l) for n, w, l, _, _ in pmos], 3.5, rail=0.3, inside=True)
     link("vdd", vdd_link, -0.52)
     for name, _, _, drain, gate in pmos:
         gate_up(placed[name], gate)
         drain_up(placed[name], drain)
-    lay.label("m1", "vdd", vdd_link + 2.0, -0.8, vdd_link + 3.0, -0.24)
+    lay.label("m1", "vdd", vdd_link + 1.0, -0.8, vdd_link + 2.0, -0.24)
 
     # row B: steered sink, output diode, bias and coarse switches
     row_b_devices = [plain("xsteer", 24.0, 1.0, 8), plain("xdrv", 3.0, 1.0), plain("xbn", 3.0, 2.0, 3),
                      plain("xs4", 4.0, 0.15), plain("xs3", 2.0, 0.15), plain("xs2", 1.0, 0.15),
                      plain("xs1", 0.5, 0.15), plain("xs0", 0.42, 0.15)]
-    group("n", array_x, row_b, row_b_devices, gap=2.0, rail=0.7)
+    # xdrv moves right to clear a vbp drop of row A below it
+    group("n", array_x, row_b, row_b_devices, gap=1.1, rail=0.7, shift={"xdrv": 0.45})
     link("vss", vss_bus, row_b - 0.52)
     lay.label("m1", "vss", array_x + 1.0, row_b - 0.8, array_x + 2.0, row_b - 0.24)
 
@@ -510,15 +512,16 @@ def cm_loop():
     # -----------------------------------------------------------------------
     # Sink array
     # -----------------------------------------------------------------------
-    # 15 x 11 unit cells in a ring of dummies. xsrd runs down the middle
+    # 19 x 9 unit cells in a ring of dummies. xsrd runs down the middle
     # column and every other device is placed in pairs about the centre, so
-    # each centroid is the array's. Two spare cells close the middle row.
-    rows, cols_n = 15, 11
+    # each centroid is the array's. Eight spare cells fill the middle row.
+    rows, cols_n = 19, 9
     middle_col, middle_row = cols_n // 2, rows // 2
     grid = {}
     for r in range(middle_row - 3, middle_row + 4):
         grid[(r, middle_col)] = "xsrd"
-    grid[(middle_row, 0)] = grid[(middle_row, cols_n - 1)] = "dummy"
+    for c in range(cols_n):
+        grid.setdefault((middle_row, c), "dummy")
     counts = [("xmain", 47), ("xc4", 16), ("xc3", 8), ("xc2", 4), ("xc1", 2), ("xc0", 1)]
     done = {name: 0 for name, _ in counts}
     half = [(r, c) for r in range(rows) for c in range(cols_n)
@@ -531,8 +534,8 @@ def cm_loop():
                  "xc2": "cs2", "xc1": "cs1", "xc0": "cs0"}
 
     cell_pitch, row_pitch = 3.0, 5.75
-    lowest = row_b + 14.0
-    strap_x = {j: array_x + (j + 1) * cell_pitch + 1.29 for j in (middle_col - 3, middle_col, middle_col + 3)}
+    lowest = row_b + 16.0
+    strap_x = {j: array_x + (j + 1) * cell_pitch + 1.29 for j in (middle_col - 2, middle_col, middle_col + 2)}
     right = array_x + (cols_n + 2) * cell_pitch - 0.42
     spans = {net: [] for net in spines}
     for r in range(-1, rows + 1):
@@ -568,6 +571,7 @@ def cm_loop():
                 # diode: drain strip up into the gate line
                 drain_x = cx + SD * 1.5 + 2.0
                 lay.box("m1", drain_x - 0.13, y + 0.5, drain_x + 0.13, unit["gate"][3])
+                lay.box("m1", unit["gate"][0], unit["gate"][1], drain_x + 0.13, unit["gate"][3])
                 lay.box("m2", drain_x - 0.16, y + 0.34, drain_x + 0.16, y + 0.66)
                 drains.append(None)
             else:
@@ -597,7 +601,7 @@ def cm_loop():
                 run.append(drain)
         for run in runs:
             lay.box("m2", run[0][0] - 0.03, y + 0.34, run[-1][2] + 0.03, y + 0.66)
-        for j in (middle_col - 3, middle_col + 3):
+        for j in (middle_col - 2, middle_col + 2):
             lay.via(strap_x[j], y + 0.5, "m2", "m3")
 
     # cs spines from the switches up to their highest row
@@ -614,13 +618,13 @@ def cm_loop():
     lay.wire("m4", [(strap_x[middle_col], jog_y), (gate_x, jog_y), (gate_x, gate_y)], 0.4)
     lay.via(gate_x, gate_y, "m1", "m4")
     lay.label("m3", "sink_ref", strap_x[middle_col] - 0.15, first + 2.0, strap_x[middle_col] + 0.15, first + 2.5)
-    for j in (middle_col - 3, middle_col + 3):
+    for j in (middle_col - 2, middle_col + 2):
         lay.wire("m3", [(strap_x[j], last + 0.5), (strap_x[j], bot_y)], 0.3)
         lay.via(strap_x[j], bot_y, "m3", "m4")
-    lay.wire("m4", [(strap_x[middle_col - 3], bot_y), (strap_x[middle_col + 3], bot_y)], 0.4)
-    lay.wire("m4", [(strap_x[middle_col - 3], bot_y), (strap_x[middle_col - 3], track_y["bot"])], 0.4)
-    lay.via(strap_x[middle_col - 3], track_y["bot"], "m2", "m4")
-    reach["bot"].append(strap_x[middle_col - 3])
+    lay.wire("m4", [(strap_x[middle_col - 2], bot_y), (strap_x[middle_col + 2], bot_y)], 0.4)
+    lay.wire("m4", [(strap_x[middle_col - 2], bot_y), (strap_x[middle_col - 2], track_y["bot"])], 0.4)
+    lay.via(strap_x[middle_col - 2], track_y["bot"], "m2", "m4")
+    reach["bot"].append(strap_x[middle_col - 2])
 
     # vss bus up the left side of the sinks, from row B to the diode
     lay.wire("m3", [(vss_bus, row_b - 0.52), (vss_bus, diode_y - 0.52)], 0.5)
