@@ -254,9 +254,9 @@ def cm_loop():
     # Floorplan and shared channel
     # -----------------------------------------------------------------------
     # Row A runs under the resistor array with one m2 track a net above it.
-    # Row B and the sink array stand right of the resistors over the same
-    # channel. Sense nets take the top tracks, each with a free track on
-    # either side, so their resistor drops stay short.
+    # Row B and the sink array stand right of the resistors, above the same
+    # channel. The sense nets take the top tracks under the resistor heads,
+    # each with a free track on either side.
     order = ["tail", "rep_top", "flip", "load_sens", "load_ref", "rep_mid",
              "bias_p", "drive", "vbp", "vdd", "bot", "vss",
              None, "sum_ref", None, "sum_sense", None, "cm_sense"]
@@ -400,7 +400,6 @@ def cm_loop():
     gate_up(placed["xdrv"], "drive")
     drain_up(placed["xdrv"], "drive")
     drain_up(placed["xbn"], "bias_p")
-
 
     # coarse switches, each drain the foot of its cs spine
     spines = {}
