@@ -8,7 +8,7 @@ BUILD      := build
 NGSPICE    := ngspice -b
 
 
-.PHONY: all build layout test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach clean
+.PHONY: all build layout extracted test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach clean
 
 all: build
 
@@ -19,13 +19,24 @@ all: build
 # ---------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-build: layout logic-synth logic-cosim
+build: layout extracted logic-synth logic-cosim
 
 # klayout.db is in the Python that comes with the EDA tools.
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 layout:
 	$(PYTHON_EXE) layout/draw_core.py $(BUILD)/gds
+
+# The core benches simulate these cells from Magic's netlist with parallel
+# fingers merged (scripts/merge_parallel.py).
+MERGED_CELLS := vco_ring cm_loop
+
+extracted: layout
+	@for cell in $(MERGED_CELLS); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  python3 scripts/merge_parallel.py $(BUILD)/extracted/$$cell.spice \
+	    -o $(BUILD)/extracted/$${cell}_merged.spice || exit 1; \
+	done
 
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
