@@ -110,7 +110,10 @@ in signoff/ and then the project's own unit tests:
 The project needs the `signoff` command, which is installed on the machine
 and is the project's sign-off. It also needs ngspice 45 with d_cosim, Icarus
 Verilog 13, Yosys with read_slang, the SKY130 PDK under `$PDK_ROOT`, make,
-Python 3.11, numpy and pytest (`.ci/run` installs the Python packages).
+Python 3.11, numpy and pytest (`.ci/run` installs the Python packages), and
+the klayout Python module in the Python that `$PYTHON_EXE` names
+(/opt/eda/bin/python3 by default), which draws the core. signoff runs Magic,
+netgen and KLayout's DRC for the drawn cells.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While
 any row stands in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 
@@ -119,9 +122,10 @@ any row stands in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and dayspike_core |
+| layout/ | draw_core.py, the klayout.db script that draws vco_ring, restorer_stage and cm_loop |
 | rtl/ | dayspike_logic in SystemVerilog and its co-simulation wrapper |
-| benches/ | ngspice testbenches, and block benches under benches/blocks |
+| benches/ | ngspice testbenches, the drawn cells' own benches under benches/cells, and block benches under benches/blocks |
 | scripts/ | bench driver, measurement code, synthesis and netlist scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests of the logic and of the measurement code |
-| doc/ | law measurement, design review, CPU times and design failure notes |
+| doc/ | drawn core and its plots, law measurement, design review, CPU times and design failure notes |
