@@ -458,23 +458,16 @@ def cm_loop():
         lay.box("m1", c * pitch + 0.05, heads[c][0][1], c * pitch + 0.30, heads[c][1][3])
         head_down(c, "vss")
 
-    # ring nodes enter at the top left, above the array
-    # A vss track lies between each pair of node tracks, because n1-n2 and
-    # n2-n3 are a stage's input and output: 2 fF between them, multiplied
-    # by the stage's gain, cost the ring about 4% of its frequency.
+    # ring nodes: pins straight above their branches
+    # Every femtofarad on a ring node costs the ring about 1% of its
+    # frequency, so the nodes stop at short stubs on the top edge and the
+    # level above reaches them there. Tracks run across the array cost 5 fF
+    # a node.
     top = base + length + 2.08
-    lay.box("m1", 0.05, heads[0][1][3] - 0.1, 0.30, top + 2.45)
-    for i, net in enumerate(("n1", "n2", "n3")):
+    for net in ("n1", "n2", "n3"):
         x = top_ends[net] * pitch + 0.175
-        y = top + 0.5 + 1.2 * i
-        lay.wire("m1", [(x, heads[top_ends[net]][1][3] - 0.1), (x, y)], 0.25)
-        lay.via(x, y, "m1", "m2")
-        lay.wire("m2", [(0.0, y), (x, y)], 0.3)
-        lay.label("m2", net, 0.0, y - 0.15, 0.5, y + 0.15)
-        if i < 2:
-            shield_end = top_ends[("n2", "n3")[i]] * pitch - 0.5
-            lay.wire("m2", [(0.175, y + 0.6), (shield_end, y + 0.6)], 0.3)
-            lay.via(0.175, y + 0.6, "m1", "m2")
+        lay.wire("m1", [(x, heads[top_ends[net]][1][3] - 0.1), (x, top + 0.6)], 0.25)
+        lay.label("m1", net, x - 0.125, top + 0.2, x + 0.125, top + 0.6)
 
     # -----------------------------------------------------------------------
     # Reference diode at the top of its string
