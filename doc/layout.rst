@@ -9,7 +9,7 @@ from rectangles by one function a device type (transistor, tap, poly
 resistor, MIM capacitor), and the cells are placed and wired by hand with
 explicit coordinates. `make layout` runs it, and the GDS is not committed.
 scripts/plot_layout.py made the plots below from the GDS of revision
-945bc7e.
+3e6c6dc.
 
 1. Cells
 ========
@@ -31,8 +31,8 @@ Areas are signoff's figures for the same revision.
      - 15.4 x 154.2 (2,373 um2)
      - The four 150 um feedback units stand side by side with their heads joined alternately, the inverter below them and the 10 x 10 um coupling MIM beside the lower heads.
    * - cm_loop
-     - 87.3 x 171.6 (14,984 um2)
-     - The 64 resistor units stand in one array at 0.8 um pitch with a dummy at each end, sense and reference strings alternating and the three sense branches side by side in the middle. The input pair is four islands A B B A in one well on tail with a dummy at each end, and the loads stand side by side. The sink units (xsrd, xmain, xc4 to xc0) form a 9 x 19 array with xsrd down the middle column, every other device in pairs mirrored about the centre, and a ring of dummies. The ring nodes enter above the array with a vss track between each pair.
+     - 87.3 x 169.3 (14,780 um2)
+     - The 64 resistor units stand in one array at 0.8 um pitch with a dummy at each end, sense and reference strings alternating and the three sense branches side by side in the middle. The input pair is four islands A B B A in one well on tail with a dummy at each end, and the loads stand side by side. The sink units (xsrd, xmain, xc4 to xc0) form a 9 x 19 array with xsrd down the middle column, every other device in pairs mirrored about the centre, and a ring of dummies. The ring nodes' pins are short stubs on the top edge, straight above their branches.
 
 .. image:: layout/vco_ring.png
    :width: 600
@@ -50,8 +50,8 @@ Each cell has a configuration of kind analog of its own in signoff/, with
 the three corners, DRC (the kit's KLayout deck and Magic's full rules), LVS
 (Magic's extraction matched by netgen), capacitance-only extraction and one
 row on the block alone. `signoff run` ended SIGNOFF PASS on each of the
-three configurations at revision 945bc7e, with the figures below
-(extracted).
+three configurations at revision 945bc7e, and on cm_loop's again at
+revision 3e6c6dc with the same figures, which are below (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,8 @@ and LVS fails on the faulted copy.
 The table compares the extracted wiring on the nets that set the law and
 the loop with the loads that the schematics carried before the cells were
 drawn. Each figure is the sum of every extracted capacitor on the net,
-coupling included, from `signoff extract` at revision 945bc7e.
+coupling included, from `signoff extract` at revision 945bc7e, and for
+cm_loop's ring nodes at revision 3e6c6dc.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +104,8 @@ coupling included, from `signoff extract` at revision 945bc7e.
      - 14.1, 12.2, 12.4
      - vco_ring
    * - n1, n2, n3
-     - 4 (sense branches)
-     - 4.3, 5.6, 4.7
+     - none beyond the branches' own
+     - 0.86 each
      - cm_loop
    * - n1
      - none
@@ -132,8 +133,10 @@ coupling included, from `signoff extract` at revision 945bc7e.
      - cm_loop
 
 sink_ref and bot are static bias nodes, so their wiring only slows the
-start-up. Two cm_loop layouts were drawn before this one, and both cost the
-law more than the wiring alone explains (doc/failures/cm_loop_node_coupling.rst).
+start-up. Each femtofarad on a ring node costs the ring about 1% of its
+frequency, so the ring nodes stop at the loop's edge, and the two drawings
+before this one, which ran them across the array, cost the ring 2.7% of its
+frequency at a fixed code (doc/failures/cm_loop_node_coupling.rst).
 
 4. Simulated netlists
 =====================
