@@ -199,3 +199,34 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - major
      - Fine 0 is no longer a rail. A trim fails only when its final measured error exceeds the trim limit.
      - trim (f0_error_khz), tests/test_corebench.py
+
+2. Layout checks and extracted runs
+===================================
+
+From revision 3e6c6dc the core benches of signoff/dayspike_adc.toml
+simulate vco_ring, restorer_stage and cm_loop from their drawn layouts
+(capacitance only, doc/layout.rst), so every bench named above for R16 to
+R33 now runs on the extracted core, and the CI run of that revision covers
+them there. Each drawn cell passes DRC and LVS in its own configuration
+(signoff/vco_ring.toml, signoff/restorer_stage.toml, signoff/cm_loop.toml),
+and cm_loop's catches a missing via on the steered sink leg. The table
+lists the findings whose cover changed with the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - ID
+     - Layout check or extracted run
+   * - R16, R29
+     - vco_curve at every corner on the extracted core, against the schematic's figures in doc/law.rst section 5, and the ring's own excursion row in signoff/vco_ring.toml.
+   * - R18, R33
+     - restorer_stage's duty row in signoff/restorer_stage.toml on its extraction, and startup's clock_duty_pct on the extracted core.
+   * - R2, R24, R25
+     - cm_step at every corner on the extracted core, cm_loop's loop_gm row on its extraction, and the OTA swap fault, which now patches the layout as well as the schematic.
+   * - R23, R30
+     - convert at ss_cold on the extracted core. The run of revision 945bc7e, with ring node tracks across the loop, read magnitude 125 at -0.45 V (doc/failures/cm_loop_node_coupling.rst).
+   * - R22, R32
+     - .ci/run's wall time with the extracted core; the merged extraction keeps the benches' CPU near the schematic's (doc/failures/extracted_finger_count.rst).
+   * - R28
+     - trim at every corner and 10 samples at tt on the extracted core. make trim-reach now runs on the drawn cells too, and was not run again on them.
