@@ -26,23 +26,23 @@ were not timed again, so their figures are the first build's estimates.
    * - vco_curve
      - 73.7 us, the short search's 29 us and 45 us of curve, one transient
      - 10 min
-     - 670 to 702 s
+     - 670 to 702 s on the schematic, 730 to 750 s extracted (3e6c6dc)
    * - trim
      - 29 us search, 1 us steps and 5 us on the two final codes
      - 9 min
-     - 264 to 285 s over its 13 runs
+     - 264 to 285 s over its 13 runs on the schematic, 294 to 370 s extracted (3e6c6dc)
    * - trim_drift (each temperature)
      - 29 us search at 27 C, 8 us at temperature
      - 4 min
-     - 365 to 371 s
+     - 365 to 371 s on the schematic, 425 to 437 s extracted (3e6c6dc)
    * - convert
      - 219.6 us, the short search and four windows, one transient with the logic
      - 45 min
-     - 2029 to 2336 s
+     - 2029 to 2336 s on the schematic, 2434 to 2753 s extracted (3e6c6dc)
    * - power
      - 3 us core, 0.2 us logic on cells
      - 3 min
-     - 198 s
+     - 198 s on the schematic, 244 s extracted (3e6c6dc)
    * - comparator (one sample)
      - short
      - 10 s

@@ -422,3 +422,42 @@ of the ideal bench, and the rise of V(bot) with the input (about 2 mV at
 At ss_cold and 1.62 V the conversion read 130 counts below the target at
 -0.45 V, three counts more than the full-scale code needs (convert, same
 run).
+
+5. Extracted core
+=================
+
+With vco_ring, restorer_stage and cm_loop drawn and simulated from their
+extractions, vco_curve in the CI run of revision 3e6c6dc read the figures
+below (extracted), beside the schematic's of revision 50936a3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Excursion, schematic (MHz)
+     - Excursion, extracted (MHz)
+     - Width ratio, extracted
+     - Trim code, extracted
+   * - tt, 27 C
+     - 3.098
+     - 3.058
+     - 20.7
+     - 21/6
+   * - ss_cold, 0 C
+     - 2.531
+     - 2.438
+     - 22.9
+     - 22/23
+   * - ff_hot, 70 C
+     - 3.887
+     - 3.758
+     - 21.3
+     - 10/12
+
+The drawing costs 1 to 4% of the excursion, and the row is met with 16% to
+spare at ss_cold. Two earlier drawings of the loop ran the ring nodes
+across its resistor array and cost 2.7% of the ring's frequency at a fixed
+code and 2.387 MHz at ss_cold (vco_curve of revision 945bc7e); the nodes now
+stop at the loop's edge (doc/failures/cm_loop_node_coupling.rst). The ring's
+own nodes carry 12 to 14 fF of wiring, most of it beside the varactor
+fingers.
