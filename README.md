@@ -35,7 +35,8 @@ The ring, the restorer's first stage and the common-mode loop are drawn
 (doc/layout.rst), and every figure below comes from a transistor-level
 simulation with those three cells taken from their extracted layouts
 (capacitance only) and the other blocks from their schematics, in the run
-of `.ci/run` on a clean clone of revision 3e6c6dc, made on 2026-12-23.
+of `.ci/run` on a clean clone of revision 3e6c6dc, made on 2026-12-23 in
+2,999 s of wall time.
 That run ended SIGNOFF FAIL on one row, the trim with mismatch, whose
 sample 3 missed, so `make check` stopped there and did not reach the
 restorer_stage and vco_ring configurations or the unit tests (each
