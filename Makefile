@@ -7,7 +7,6 @@ KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD      := build
 NGSPICE    := ngspice -b
 
-
 .PHONY: all build layout extracted test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach clean
 
 all: build

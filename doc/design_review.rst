@@ -225,8 +225,8 @@ lists the findings whose cover changed with the layout.
    * - R2, R24, R25
      - cm_step at every corner on the extracted core, cm_loop's loop_gm row on its extraction, and the OTA swap fault, which now patches the layout as well as the schematic.
    * - R23, R30
-     - convert at ss_cold on the extracted core. The run of revision 945bc7e, with ring node tracks across the loop, read magnitude 125 at -0.45 V (doc/failures/cm_loop_node_coupling.rst).
+     - convert at ss_cold on the extracted core. The CI run of 3e6c6dc read 3872 counts at -0.45 V, magnitude 127 with one count to spare; the run of revision 945bc7e, with ring node tracks across the loop, read magnitude 125 (doc/failures/cm_loop_node_coupling.rst).
    * - R22, R32
      - .ci/run's wall time with the extracted core; the merged extraction keeps the benches' CPU near the schematic's (doc/failures/extracted_finger_count.rst).
    * - R28
-     - trim at every corner and 10 samples at tt on the extracted core. make trim-reach now runs on the drawn cells too, and was not run again on them.
+     - trim at every corner and 10 samples at tt on the extracted core, which in the CI run of 3e6c6dc landed on coarse 21, 22 and 14 and on 20 to 24 for the samples, about three codes above the schematic; sample 3 missed (pending). make trim-reach now runs on the drawn cells too, and was not run again on them (pending).

@@ -64,8 +64,10 @@ with the parts not built yet.
 | Loop transconductance at balance (uS, signoff/cm_loop.toml) | at least 20 | 59.2 | 56.7 | 57.1 | met |
 | Model rows, logic bench, flow | | | | | open, not built |
 
-The three cell configurations' figures are extracted and come from the
-same CI run. The trim at 1.8 V and 27 C landed on coarse 21 (tt), 22 (ss)
+The three cell configurations' figures are extracted. cm_loop's come from
+the same CI run, and restorer_stage's and vco_ring's from `signoff run` of
+each configuration alone at revision 945bc7e, because that CI run stopped
+before reaching them. The trim at 1.8 V and 27 C landed on coarse 21 (tt), 22 (ss)
 and 14 (ff), and the mismatch samples at tt on coarse 20 to 24, about three
 codes above the schematic because the drawn ring carries more capacitance
 than its old estimates. At ss_cold and 1.62 V the conversion read 3872
@@ -87,28 +89,35 @@ The ring's common mode departs from the specification's VDD/2. The
 common-mode loop holds the node average at the inputs' midpoint less VDD/2
 plus an offset that tracks a replica ring stage, so the low level V(bot)
 stays near 0.10 to 0.12 V at every corner and the ring follows the inputs'
-common mode one for one. cm_step read the node average at 0.532 V at tt,
-0.545 V at ss_cold and 0.519 V at ff_hot with the inputs at VDD/2. The
+common mode one for one. cm_step read the node average at 0.533 V at tt,
+0.545 V at ss_cold and 0.519 V at ff_hot with the inputs at VDD/2
+(extracted, CI run of 3e6c6dc). The
 varactors' law lives at the bottom of the swing: with the low level at
 0.10 V instead of 0.14 V the ring's law at 0.4 V is 4.7% against 3.8% at
-ss and 0 C (make ring-law, ideal supplies, recorded in doc/law.rst), and a
+ss and 0 C (make ring-law, schematic with ideal supplies, recorded in
+doc/law.rst), and a
 ring centred at VDD/2 could not hold a low level under about 0.25 V. What
 remains of the common-mode sensitivity is the varactors' wells on VDD
 (doc/failures/cm_sensitivity_body_term.rst).
 
-The power figure is the core at its trimmed code (116.8 uW) plus the
-synthesized logic on kit standard cells, simulated apart and clocked at
-the core's own ring frequency with 1 ns edges (36.7 uW). The law
+The power figure is the core at its trimmed code (116.6 uW, extracted)
+plus the synthesized logic on kit standard cells, simulated apart and
+clocked at the core's own ring frequency with 1 ns edges (35.7 uW), both
+from the CI run of 3e6c6dc. The law
 measurement and its five attempts are in doc/law.rst, the crossings of the
 ranges in doc/crossings.rst, and the design review's findings in
 doc/design_review.rst.
 
-Still open beside the unbuilt parts (signoff/pending): the trim does not
-reach the resistor corner run against the MOS corner (ff, 70 C, 1.98 V with
-high resistors ends 5.4 MHz slow at the top code), the excursion at
-ss_cold is 2.53 MHz against the 2.6 MHz design value, cm_loop and bias_gen
-draw more than their current budgets, and V(bot) spreads by about 25 mV
-sigma under mismatch.
+Still open beside the unbuilt parts (signoff/pending): one of the ten
+mismatch trims at tt read an unsettled step and ended 417.5 kHz high
+(extracted, CI run of 3e6c6dc), the coarse reach has not been recorded on
+the drawn core, the trim does not reach the resistor corner run against the
+MOS corner (ff, 70 C, 1.98 V with high resistors ends 5.4 MHz slow at the
+top code, schematic, revision ddbe097), the excursion at ss_cold is
+2.44 MHz against the 2.6 MHz design value (extracted), cm_loop and bias_gen
+draw more than their current budgets (schematic, revision 8d0efb8), and
+V(bot) spreads by about 25 mV sigma under mismatch (schematic, an earlier
+revision).
 
 ## 3. Use
 
