@@ -17,7 +17,7 @@ timing probe on the power bench at tt and a fixed code then located it:
 the ring ran at 61.12 MHz with the loop's schematic and 59.50 MHz with its
 extraction, and 61.07 MHz with only the loop's capacitors on the ring
 nodes, cm_sense, vip and vin left out (probes on copies of the bench, not
-committed, revision 5b08eb2). Each femtofarad on a ring node costs the ring
+committed, revision 945bc7e). Each femtofarad on a ring node costs the ring
 about 1% of its frequency, because the effective switched capacitance of a
 node over the 0.75 V swing is only about 100 fF.
 
