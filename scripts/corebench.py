@@ -110,25 +110,31 @@ CM_SENSE_NODE = "xcore.xcm.sum_sense"
 CM_REF_NODE = "xcore.xcm.sum_ref"
 
 def timed_frequency(label, begin, end, vdd):
-    """Echo the frequency and common-mode error over whole periods between two times.
+    """Echo the frequency, common-mode error and period spread over whole periods in a window.
 
     Ten periods give a first estimate, and the frequency is then timed over as
     many whole periods as 98% of the window holds, so any ring frequency fits
     and a ring still slowing by up to 2% inside the window does not run the
-    last edge past the end of the data.
+    last edge past the end of the data. The spread between the two estimates,
+    in percent, follows the common-mode error.
     """
+    # Timing starts at the second rise after begin. When the first rise falls
+    # between the first two time points after td, ngspice counts it while
+    # initialising and then interpolates it on the next pair of points, which
+    # can place it before td where the clock is high.
     level = f"{vdd / 2:.4g}"
-    return f"""  meas tran tfirst when v(ring_clk)={level} rise=1 td={begin:.6g}
-  meas tran ttenth when v(ring_clk)={level} rise=11 td={begin:.6g}
+    return f"""  meas tran tfirst when v(ring_clk)={level} rise=2 td={begin:.6g}
+  meas tran ttenth when v(ring_clk)={level} rise=12 td={begin:.6g}
   let periods = floor(({end:.6g} - tfirst) * 9.8 / (ttenth - tfirst)) - 1
-  let lastedge = periods + 1
+  let lastedge = periods + 2
   set lastedge = "$&lastedge"
   meas tran tlast when v(ring_clk)={level} rise=$lastedge td={begin:.6g}
   meas tran cmsense avg v({CM_SENSE_NODE}) from={begin:.6g} to={end:.6g}
   meas tran cmref avg v({CM_REF_NODE}) from={begin:.6g} to={end:.6g}
   let freq = periods/(tlast-tfirst)
+  let spread = (10/(ttenth-tfirst)/freq - 1)*100
   let cmerror = (cmsense-cmref)*1000
-  echo "{label} $&freq $&cmerror"
+  echo "{label} $&freq $&cmerror $&spread"
 """
 
 
@@ -221,15 +227,28 @@ def search_control(window, final_window, stop, vdd):
 SHORT_SEARCH_END_S = search_times(SHORT_MEASURE_S, FULL_MEASURE_S)[-1][1]
 
 
+# A first edge misplaced by one 0.4 ns time step moves the ten-period
+# estimate by about 0.25% and the window's by a tenth of that.
+STEP_SPREAD_LIMIT_PCT = 0.2
+
+
 def parse_steps(log):
-    """Rows of (kind, coarse, fine, frequency, cm error) echoed by the control script."""
+    """Rows of (kind, coarse, fine, frequency, cm error, spread) echoed by the control script.
+
+    A step whose ten-period and whole-window estimates disagree by more than
+    the limit fails the run, because its edges were misread.
+    """
     rows = []
-    for match in re.finditer(r"(?m)^(step|final) coarse (\S+) fine (\S+) (\S+) (\S+)\s*$", log):
-        kind, coarse, fine, freq, cm_error = match.groups()
+    for match in re.finditer(r"(?m)^(step|final) coarse (\S+) fine (\S+) (\S+) (\S+) (\S+)\s*$", log):
+        kind, coarse, fine, freq, cm_error, spread = match.groups()
         try:
-            rows.append((kind, int(float(coarse)), int(float(fine)), float(freq), float(cm_error)))
+            row = (kind, int(float(coarse)), int(float(fine)), float(freq), float(cm_error), float(spread))
         except ValueError as error:
             raise BenchError(f"garbled trim line: {match.group(0)!r}") from error
+        if not abs(row[5]) <= STEP_SPREAD_LIMIT_PCT:
+            raise BenchError(f"{kind} at coarse {row[1]} fine {row[2]}: ten periods and the window "
+                             f"disagree by {row[5]:.3g}%, so its edges were misread")
+        rows.append(row)
     return rows
 
 
@@ -297,6 +316,7 @@ def print_figure(name, value):
 def print_trim(coarse, fine, freq, rows):
     for index, row in enumerate(rows):
         print_figure(f"trim_step{index}_cm_error_mv", row[4])
+    print_figure("trim_spread_max_pct", max(abs(row[5]) for row in rows))
     print_figure("trim_coarse", coarse)
     print_figure("trim_fine", fine)
     print_figure("trim_f0_mhz", freq / 1e6)
@@ -640,7 +660,7 @@ def bench_convert(env):
 # ---------------------------------------------------------------------------
 LOGIC_CELLS = ROOT / "build" / "logic" / "dayspike_logic_cells.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CORE_SETTLE_S = 2e-6
+CORE_SETTLE_S = 1e-6
 CORE_AVERAGE_S = 1e-6
 LOGIC_RESET_S = 10e-9
 LOGIC_PERIODS = 8
@@ -692,27 +712,31 @@ xlogic vdd 0 ring_clk rst_n sample sign {targets} {outputs} dayspike_logic_gates
 
 
 def bench_power(env):
-    if not LOGIC_CELLS.exists():
-        raise BenchError(f"{LOGIC_CELLS} is missing: run make logic-synth")
-    stop = CORE_SETTLE_S + CORE_AVERAGE_S
-    control = (f"tran {MAX_STEP} {stop:.6g}\n"
-               f"meas tran core_current avg i(vsupply) from={CORE_SETTLE_S:.6g} to={stop:.6g}\n"
-               f"meas tran tfirst when v(ring_clk)={env['vdd'] / 2:.4g} rise=1 td={CORE_SETTLE_S:.6g}\n"
-               f"meas tran tlast when v(ring_clk)={env['vdd'] / 2:.4g} rise=41 td={CORE_SETTLE_S:.6g}\n")
-    output = run_ngspice(env["dir"], "power_core", deck(env, "core power", testbench(static_inputs()), control))
-    values = {}
-    for name in ("core_current", "tfirst", "tlast"):
-        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", output)
-        if not match:
-            raise BenchError(f"the core power run printed no {name}")
-        values[name] = float(match.group(1))
-    period = (values["tlast"] - values["tfirst"]) / 40
+    # The short search runs first, so the current is read at the code that
+    # trims the ring to 64 MHz and not at the nominal code.
+    begin = SHORT_SEARCH_END_S + CORE_SETTLE_S
+    stop = begin + CORE_AVERAGE_S
+    search = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"])
+    wave = env["dir"] / "power_clock.txt"
+    control = (f"{SEARCH_SAVE} i(vsupply)\n{search}resume\n"
+               f"meas tran core_current avg i(vsupply) from={begin:.6g} to={stop:.6g}\n"
+               f"wrdata {wave} v(ring_clk)\n")
+    body = testbench(static_inputs(), **SEARCH_START)
+    output = run_ngspice(env["dir"], "power_core", deck(env, "core power at the trimmed code", body, control))
+    rows = parse_steps(output)
+    print_trim(*choose_trim(rows), rows)
+    core = re.search(r"(?m)^core_current\s*=\s*(\S+)", output)
+    if not core:
+        raise BenchError("the core power run printed no core_current")
+    time, values = measure.read_wrdata(wave, 1)
+    ring_hz, _ = measure.frequency(time, values[0], env["vdd"] / 2, begin, stop)
+    period = 1.0 / ring_hz
     text, _ = logic_deck(env, period)
     output = run_ngspice(env["dir"], "power_logic", text)
     match = re.search(r"(?m)^logic_current\s*=\s*(\S+)", output)
     if not match:
         raise BenchError("the logic power run printed no logic_current")
-    core_uw = -values["core_current"] * env["vdd"] * 1e6
+    core_uw = -float(core.group(1)) * env["vdd"] * 1e6
     logic_uw = -float(match.group(1)) * env["vdd"] * 1e6
     print_figure("ring_mhz", 1e-6 / period)
     print_figure("core_uw", core_uw)

@@ -52,12 +52,12 @@ def test_search_without_two_finals_fails():
 
 
 def test_step_lines_parse_and_garbled_lines_fail():
-    log = ("step coarse 16 fine 0 5.1e+07 -1.5\n"
-           "final coarse 15 fine 7 5.12001e+07 0.25\n")
+    log = ("step coarse 16 fine 0 5.1e+07 -1.5 0.01\n"
+           "final coarse 15 fine 7 5.12001e+07 0.25 -0.02\n")
     rows = corebench.parse_steps(log)
-    assert rows == [("step", 16, 0, 5.1e7, -1.5), ("final", 15, 7, 5.12001e7, 0.25)]
+    assert rows == [("step", 16, 0, 5.1e7, -1.5, 0.01), ("final", 15, 7, 5.12001e7, 0.25, -0.02)]
     with pytest.raises(corebench.BenchError):
-        corebench.parse_steps("step coarse 16 fine 0 nan-ish 0.1\n")
+        corebench.parse_steps("step coarse 16 fine 0 nan-ish 0.1 0.01\n")
 
 
 # ---------------------------------------------------------------------------
