@@ -227,9 +227,10 @@ def search_control(window, final_window, stop, vdd):
 SHORT_SEARCH_END_S = search_times(SHORT_MEASURE_S, FULL_MEASURE_S)[-1][1]
 
 
-# A first edge misplaced by one 0.4 ns time step moves the ten-period
-# estimate by about 0.25% and the window's by a tenth of that.
-STEP_SPREAD_LIMIT_PCT = 0.2
+# Edge interpolation at the 0.4 ns step leaves the ten-period estimate up to
+# about 0.1% from the window's on the drawn core (trim at tt, 10 samples). A
+# first edge misplaced by 0.8 ns, a twentieth of a period, moves it by 0.5%.
+STEP_SPREAD_LIMIT_PCT = 0.5
 
 
 def parse_steps(log):

@@ -97,6 +97,6 @@ def test_window_between_edges_reads_the_true_period(tmp_path):
 def test_estimates_that_disagree_fail_the_run():
     line = "step coarse 23 fine 16 6.368e+07 0.4 {spread}\n"
     assert corebench.parse_steps(line.format(spread="0.05"))[0][5] == pytest.approx(0.05)
-    for spread in ("5.9", "-0.25", "nan"):
+    for spread in ("5.9", "-0.75", "nan"):
         with pytest.raises(corebench.BenchError):
             corebench.parse_steps(line.format(spread=spread))

@@ -29,8 +29,8 @@ option nopage
 foreach temperature 0 27 70
   option temp=$temperature
   tran 20p 3u
-  meas tran t1 when v(n1)=0.8 td=2u rise=1
-  meas tran t2 when v(n1)=0.8 td=2u rise=41
+  meas tran t1 when v(n1)=0.8 td=2u rise=2
+  meas tran t2 when v(n1)=0.8 td=2u rise=42
   meas tran vtop avg v(top) from=2u to=3u
   let f_mhz = 40/(t2 - t1)/1e6
   echo "temp = $temperature  f_mhz = $&f_mhz  vtop = $&vtop"

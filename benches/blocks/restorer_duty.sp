@@ -79,15 +79,17 @@ foreach current $currents
   reset
   tran 20p 3u uic
 
-  * steady state, 20 ring periods
-  meas tran t1 when v(n1)=0.5 td=$&tmeas rise=1
-  meas tran t2 when v(n1)=0.5 td=$&tmeas rise=21
+  * steady state, 20 ring periods from the second rise, because ngspice can
+  * misplace a first rise that falls in the first time step after td
+  meas tran t1 when v(n1)=0.5 td=$&tmeas rise=2
+  meas tran t2 when v(n1)=0.5 td=$&tmeas rise=22
   let period = (t2 - t1)/20
   let f_mhz = 1e-6/period
   let high_sum = 0
   let k = 1
   while k le 20
-    meas tran t_rise when v(ring_clk)=$&half td=$&t1 rise=$&k
+    let edge = k + 1
+    meas tran t_rise when v(ring_clk)=$&half td=$&t1 rise=$&edge
     meas tran t_fall when v(ring_clk)=$&half td=$&t_rise fall=1
     let high_sum = high_sum + t_fall - t_rise
     let k = k + 1
@@ -131,8 +133,8 @@ foreach current $currents
     let t_a = 0
     let t_b = 0
     let gate_window = 0
-    meas tran t_a when v(ring_clk)=$&half td=$&t_start rise=1
-    meas tran t_b when v(ring_clk)=$&half td=$&t_start rise=5
+    meas tran t_a when v(ring_clk)=$&half td=$&t_start rise=2
+    meas tran t_b when v(ring_clk)=$&half td=$&t_start rise=6
     if t_b gt t_a
       meas tran gate_window avg v(xstage.gate) from=$&t_a to=$&t_b
     end
