@@ -94,12 +94,16 @@ ring-step:
 # Records outside CI
 # ---------------------------------------------------------------------------
 # Short benches at the crossings of the ranges, and the coarse reach of ten
-# mismatch samples at the two extremes, from a configuration with no rows.
-# Each bench and corner runs in its own folder, all nine at once.
+# mismatch samples at the tester condition, from a configuration with no
+# rows. Each crossing bench and corner runs in its own folder, all nine at
+# once.
 RECORDS          := benches/crossings/crossings.toml
 CROSSINGS        := ss_cold_low_passives ff_hot_low_supply ff_hot_high_passives
 CROSSING_BENCHES := startup cm_step trim
-REACH_CORNERS    := ss_cold ff_hot
+REACH_SLOW       := ss_tester
+REACH_FAST       := ff_tester
+REACH_SAMPLES    := 10
+REACH_CORES      := 2
 
 crossings: build
 	@mkdir -p $(BUILD)/records
@@ -118,16 +122,22 @@ crossings: build
 	done
 	@grep -h -E '^[a-z_]+ [a-z_]+.*: ' $(BUILD)/records/crossing_*.log
 
+# Both corners run at once with two cores each, because others share the
+# machine.
 trim-reach: build
 	@mkdir -p $(BUILD)/records
-	@for corner in $(REACH_CORNERS); do \
-	  signoff sim $(RECORDS) reach --corner $$corner --samples 10 --out $(BUILD)/records/reach_$$corner \
-	    > $(BUILD)/records/reach_$$corner.log 2>&1 || exit 1; \
-	done
-	@grep -h -E 'coarse_estimate|reach_with_spares|untrimmed_error_pct' $(BUILD)/records/reach_*.log
-	@for corner in $(REACH_CORNERS); do \
-	  grep -H -E '^coarse_estimate' $(BUILD)/records/reach_$$corner/spec/reach/*/command.log; \
-	done
+	@pids=""; \
+	for corner in $(REACH_SLOW) $(REACH_FAST); do \
+	  signoff sim $(RECORDS) reach --corner $$corner --samples $(REACH_SAMPLES) -j $(REACH_CORES) \
+	    --out $(BUILD)/records/reach_$$corner > $(BUILD)/records/reach_$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	grep -h -E '^reach ' $(BUILD)/records/reach_$(REACH_SLOW).log $(BUILD)/records/reach_$(REACH_FAST).log; \
+	[ $$status = 0 ] || { echo "trim-reach: a run failed, see $(BUILD)/records/reach_*.log"; exit 1; }
+	@python3 scripts/reach_record.py --samples $(REACH_SAMPLES) \
+	  --slow $(REACH_SLOW) $(BUILD)/records/reach_$(REACH_SLOW) \
+	  --fast $(REACH_FAST) $(BUILD)/records/reach_$(REACH_FAST)
 
 clean:
 	rm -rf $(BUILD)
