@@ -45,3 +45,10 @@ Both extremes now keep two codes to spare at three sigma of ten samples.
 The margin is about one code at either end, so the resistor corner, which
 the locked corners pair with the MOS corner, is not covered when it runs
 the other way (bias_gen_resistor_crossing.rst).
+
+The drawn core trims about three codes above the schematic, so the reach
+was recorded again on the extracted core at 1.8 V and 27 C, where every
+part is trimmed, in doc/trim_reach.rst. Both MOS corners keep two codes to
+spare at three sigma of ten samples there, with mean + 3 sigma at 26.70
+at ss_tester and mean - 3 sigma at 10.26 at ff_tester (make trim-reach,
+extracted core, revision df6de61).
