@@ -189,6 +189,41 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - minor
      - The flow's clock will have a 5.2 ns high phase, and restorer_buffer holds 40 to 60% duty up to 76 MHz.
      - startup prints clock_duty_pct at every corner, benches/blocks/restorer_duty.sp up to 76 MHz. The flow is not built yet (pending).
+   * - R34
+     - A trim step timed from ``meas ... rise=1 td=`` took an instant before td that was no clock edge, so sample 3 at tt read coarse 23 fine 16 as 63.68 MHz instead of 64.42 MHz and ended 417.5 kHz high (CI run of 3e6c6dc).
+     - blocker
+     - Every window is timed from its second rise after td, and a step whose ten-period and whole-window estimates differ by more than 0.5% fails the run (doc/failures/trim_step_phantom_edge.rst). The power bench times the ring from the saved clock.
+     - tests/test_search_timing.py (a window starting on an edge of a clock of known period), trim with its 10 samples at tt, vco_curve and convert (their searches share the timing)
+   * - R35
+     - The power row was read at code 16/16, where the ring runs 60.75 MHz, not at the trimmed code.
+     - minor
+     - The power bench runs the short search in its own deck and reads the current at the code found.
+     - power prints ring_mhz beside supply_uw
+   * - R36
+     - Every bias branch goes as 1/R, so a fast part with high-resistance poly ends 5.4 MHz slow at the top code and a slow part with low-resistance poly lands on coarse 0.
+     - major
+     - Not mended yet. The fix belongs in bias_gen.
+     - not built yet (signoff/pending, crossing_resistor_corner)
+   * - R37
+     - The reach record ran at the extremes' own supply and temperature, where production never trims.
+     - major
+     - make trim-reach reads ten samples at ss and ff at 1.8 V and 27 C on the drawn core, with each resistor corner paired as in the locked corners (doc/trim_reach.rst). The crossed resistor corner waits for R36.
+     - make trim-reach, recorded
+   * - R38
+     - The input common mode moves the zero-input count by -1.06 counts per mV at tt, more than one full-scale code a mV.
+     - major
+     - Not mended yet. The loop's weight on the inputs is to be set to the ratio that cancels the remaining term.
+     - vco_curve prints cm_counts_per_mV at every corner; the fix is not built yet
+   * - R39
+     - spec/values.csv labels every figure of the core configuration schematic, although the benches include the extracted vco_ring, restorer_stage and cm_loop.
+     - minor
+     - The column is sign-off's, so it stands in signoff/pending as a tool row. The README and docs name each figure's source from the netlists that its bench included (cells.spice of each run).
+     - signoff/pending (values_netlist_column)
+   * - R40
+     - A planted fault aimed at a model bench that also trims and sweeps the whole core would rerun about 16 CPU minutes a corner and push CI past 60 minutes.
+     - major
+     - The model's agreement row reads model_core, a bench of its own, so the Vin-on-vip fault reruns only the short model bench. .ci/run prints its CPU minutes beside its wall time.
+     - .ci/run's wall and CPU time, doc/cpu_time.rst; the model benches are not built yet
    * - C1
      - Reset released while sample is high makes the synchronizer's first 0 to 1 look like a rising edge, so a partial window becomes valid and reads a false full-scale code.
      - major
@@ -229,4 +264,4 @@ lists the findings whose cover changed with the layout.
    * - R22, R32
      - .ci/run's wall time with the extracted core; the merged extraction keeps the benches' CPU near the schematic's (doc/failures/extracted_finger_count.rst).
    * - R28
-     - trim at every corner and 10 samples at tt on the extracted core, which in the CI run of 3e6c6dc landed on coarse 21, 22 and 14 and on 20 to 24 for the samples, about three codes above the schematic; sample 3 missed (pending). make trim-reach now runs on the drawn cells too, and was not run again on them (pending).
+     - trim at every corner and 10 samples at tt on the extracted core, which in the CI run of 3e6c6dc landed on coarse 21, 22 and 14 and on 20 to 24 for the samples, about three codes above the schematic; sample 3 missed there. With the timing of R34 the ten samples land on coarse 20 to 24 within -6.3 to +16.3 kHz (signoff sim trim at revision 878d0ae, extracted). make trim-reach reads the reach on the drawn cells at the tester condition (R37).

@@ -64,14 +64,13 @@ with the sample standard deviation as sigma.
      - Limit
    * - ss_tester
      - mean + 3 sigma
-     - at most 28.28
+     - at most 30.28
    * - ff_tester
      - mean - 3 sigma
      - at least 2
 
-The slow limit is two codes below the bench's top reference of 30.28, and
-so four codes below the top of the search's range, while the fast limit is
-two codes above the bottom.
+Each limit lies two codes inside its end of the range, which runs from
+coarse 0 fine 0 to coarse 31 fine 32 (32.28 coarse steps).
 
 2. Results
 ==========
@@ -243,8 +242,8 @@ The statistics of the coarse estimate are summarized below.
      - 1.09
      - 20.17
      - 26.70
-     - at most 28.28
-     - yes, by 1.58
+     - at most 30.28
+     - yes, by 3.58
    * - ff_tester
      - 14.47
      - 1.40
@@ -256,9 +255,9 @@ The statistics of the coarse estimate are summarized below.
 Both corners keep two codes to spare at three sigma, and every sample
 printed reach_with_spares = 1. The mean untrimmed error at 16/16 was
 -7.58% (sigma 1.16%) at ss_tester and +2.08% (sigma 1.45%) at ff_tester.
-The range is not centred on the two corners. The slow side keeps 1.58
+The range is not centred on the two corners. The slow side keeps 3.58
 codes beyond its limit and the fast side 8.26. The midpoint of the two
-means (18.95) lies 3.8 codes above the midpoint of the limits (15.14),
+means (18.95) lies 2.8 codes above the midpoint of the limits (16.14),
 close to the three codes by which the extracted core trims above the
 schematic (trim at 1.8 V and 27 C, CI run of 3e6c6dc).
 

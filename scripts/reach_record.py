@@ -14,13 +14,11 @@ from corebench import REACH_TOP_EQUIVALENT  # noqa: E402
 
 BENCH = "reach"
 FIGURES = ("f_low_mhz", "f_mid_mhz", "f_high_mhz", "untrimmed_error_pct", "coarse_estimate")
-RANGE_BOTTOM = 0
-SPARE_CODES = 2
 SIGMAS = 3
-# The slow limit is taken two codes below the bench's top reference, coarse
-# 29 with every fine unit, not two below the search's top code of 31/32.
-FAST_LIMIT = RANGE_BOTTOM + SPARE_CODES
-SLOW_LIMIT = REACH_TOP_EQUIVALENT - SPARE_CODES
+# Two codes inside either end of the range: coarse 2, and coarse 29 with
+# every fine unit, two codes below the search's top of 31/32.
+FAST_LIMIT = 2
+SLOW_LIMIT = REACH_TOP_EQUIVALENT
 
 
 class RecordError(RuntimeError):

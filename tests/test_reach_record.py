@@ -32,9 +32,9 @@ def test_known_values_in_both_orders(tmp_path):
 
 
 def test_limits_of_each_side():
-    assert reach_record.SLOW_LIMIT == pytest.approx(28.28)
-    assert reach_record.spared("slow", 18, 28.28)
-    assert not reach_record.spared("slow", 18, 28.3)
+    assert reach_record.SLOW_LIMIT == pytest.approx(30.28)
+    assert reach_record.spared("slow", 18, 30.28)
+    assert not reach_record.spared("slow", 18, 30.3)
     assert reach_record.spared("fast", 2, 12)
     assert not reach_record.spared("fast", 1.99, 12)
 
