@@ -16,6 +16,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
@@ -501,6 +503,148 @@ def bench_reach(env):
 
 
 # ---------------------------------------------------------------------------
+# Settling after code steps
+# ---------------------------------------------------------------------------
+# The search's first coarse move, a coarse step twice the largest that the
+# search makes, and its first fine move, each held in place for 3 us.
+SETTLING_STEPS = [("coarse_msb", 8, 0), ("coarse_16", 24, 0), ("fine_16", 24, 16)]
+SETTLING_HOLD_S = 3e-6
+SETTLING_FINAL_S = 1e-6
+AVERAGE_PERIODS = 16
+SETTLING_TOLERANCES = {"100ppm": 1e-4, "500ppm": 5e-4}
+SETTLING_PROBES = {"500ns": 0.5e-6, "1000ns": 1e-6}
+SETTLING_WAVE = "settling.txt"
+SETTLING_SAVE = ["ring_clk", "xcore.n1", "xcore.cm_sense", "xcore.xtrim.vbl", "xcore.top"]
+
+
+def settling_times():
+    """Instants of the code steps and the end of the run."""
+    steps = [TAIL_S + index * SETTLING_HOLD_S for index in range(len(SETTLING_STEPS))]
+    return steps, steps[-1] + SETTLING_HOLD_S
+
+
+def checked_edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise BenchError(f"{name} has only {edges.size} edges")
+    periods = np.diff(edges)
+    if (periods < 0.5 * np.median(periods)).any():
+        raise BenchError(f"{name} has a period under half the median near {edges[np.argmin(periods)]:.6g} s")
+    return edges
+
+
+# ring_clk switches within one 0.4 ns time step, so its interpolated edges
+# scatter by about 80 ps and a 16-period average by 400 ppm. The ring is
+# therefore timed on n1, whose edges take about 4 ns, where it falls through
+# the ring's common mode. ring_clk rises about 2.5 ns after each such edge.
+def ring_edges(time, values):
+    """Falling crossings of n1 through cm_sense, from the columns of SETTLING_SAVE."""
+    node, common_mode = values[SETTLING_SAVE.index("xcore.n1")], values[SETTLING_SAVE.index("xcore.cm_sense")]
+    return checked_edges(measure.crossings(time, node - common_mode, 0.0, "fall"), "n1")
+
+
+def clock_edges(time, values, vdd):
+    clock = values[SETTLING_SAVE.index("ring_clk")]
+    return checked_edges(measure.crossings(time, clock, vdd / 2, "rise"), "ring_clk")
+
+
+def running_frequency(edges, periods=AVERAGE_PERIODS):
+    """Frequency over each run of whole periods, placed at the run's first edge."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < periods + 1:
+        raise BenchError(f"{edges.size} edges cannot hold {periods} periods")
+    if np.isnan(edges).any() or (np.diff(edges) <= 0).any():
+        raise BenchError("edge times must be numbers that rise")
+    return edges[:-periods], periods / (edges[periods:] - edges[:-periods])
+
+
+def mean_frequency(edges, begin, end):
+    """Frequency over the whole periods between two times."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= begin) & (edges <= end)]
+    if inside.size < 3:
+        raise BenchError(f"only {inside.size} edges between {begin:.6g} and {end:.6g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def settling_time(times, values, final, tolerance):
+    """First time from which every value stays within the tolerance of final."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or np.isnan(values).any() or not final > 0:
+        raise BenchError("settling needs values and a positive final value")
+    outside = np.nonzero(np.abs(values / final - 1) > tolerance)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == values.size - 1:
+        raise BenchError(f"still outside {tolerance:g} of the final value at the end of the hold")
+    return float(times[outside[-1] + 1])
+
+
+def step_deviation(edges, step, end):
+    """Final frequency, and the running average's time after the step and fraction off final."""
+    final = mean_frequency(edges, end - SETTLING_FINAL_S, end)
+    edges = np.asarray(edges, dtype=float)
+    times, hz = running_frequency(edges[(edges >= step) & (edges <= end)])
+    return final, times - step, hz / final - 1
+
+
+def step_settling(edges, step, end):
+    """Figures of one step: final frequency, settling times, deviations and the search's window."""
+    final, after, deviation = step_deviation(edges, step, end)
+    figures = {"final_mhz": final / 1e6}
+    for name, tolerance in SETTLING_TOLERANCES.items():
+        figures[f"settle_{name}_us"] = settling_time(after, 1 + deviation, 1.0, tolerance) * 1e6
+    for name, delay in SETTLING_PROBES.items():
+        index = int(np.searchsorted(after, delay))
+        if index == after.size:
+            raise BenchError(f"no running average starts {delay:g} s after the step at {step:.6g} s")
+        figures[f"dev_{name}_pct"] = deviation[index] * 100
+    window = mean_frequency(edges, step + STEP_SETTLE_S, step + STEP_SETTLE_S + SHORT_MEASURE_S)
+    figures["window_pct"] = (window / final - 1) * 100
+    return figures
+
+
+def bench_settling(env):
+    steps, stop = settling_times()
+    body = testbench(static_inputs(), **SEARCH_START)
+    wave = env["dir"] / SETTLING_WAVE
+    saved = " ".join(f"v({node})" for node in SETTLING_SAVE)
+    control = [f"{SEARCH_SAVE} {saved}\n"]
+    control += [f"stop when time = {step:.6g}\n" for step in steps]
+    control.append(f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}\n")
+    for _, coarse, fine in SETTLING_STEPS:
+        control.append(code_pins(str(coarse), str(fine), env["vdd"]) + "resume\n")
+    control.append(f"set wr_singlescale\nwrdata {wave} {saved}\n")
+    run_ngspice(env["dir"], "settling", deck(env, "settling after code steps", body, "".join(control)))
+
+    time, values = measure.read_wrdata(wave, len(SETTLING_SAVE))
+    ring = ring_edges(time, values)
+    clock = clock_edges(time, values, env["vdd"])
+
+    # ring_clk must count the ring's periods in every hold
+    bounds = [0.0] + steps + [stop]
+    for begin, end in zip(bounds[1:], bounds[2:]):
+        counted = [int(np.count_nonzero((edges >= begin) & (edges < end))) for edges in (ring, clock)]
+        if abs(counted[0] - counted[1]) > 1:
+            raise BenchError(f"n1 fell {counted[0]} times and ring_clk rose {counted[1]} times "
+                             f"between {begin:.6g} and {end:.6g} s")
+    times, ring_hz = running_frequency(ring[ring >= steps[0]])
+    clock_times, clock_hz = running_frequency(clock[clock >= steps[0]])
+    scatter = np.interp(times, clock_times, clock_hz) / ring_hz - 1
+    print_figure("clk_average_scatter_ppm", np.sqrt(np.mean(scatter ** 2)) * 1e6)
+
+    previous = mean_frequency(ring, steps[0] - SETTLING_FINAL_S, steps[0])
+    print_figure("start_final_mhz", previous / 1e6)
+    for (name, _, _), step, end in zip(SETTLING_STEPS, steps, steps[1:] + [stop]):
+        figures = step_settling(ring, step, end)
+        final = figures["final_mhz"] * 1e6
+        figures["size_pct"] = (final / previous - 1) * 100
+        for label, value in figures.items():
+            print_figure(f"{name}_{label}", value)
+        previous = final
+
+
+# ---------------------------------------------------------------------------
 # Conversion with the logic acting
 # ---------------------------------------------------------------------------
 # The search runs inside the conversion deck with the logic held in reset,
@@ -720,7 +864,7 @@ def bench_power(env):
     print_figure("supply_uw", core_uw + logic_uw)
 
 
-BENCHES = {"convert": bench_convert, "power": bench_power, "reach": bench_reach, "trim": bench_trim, "trim_drift": bench_trim_drift, "vco_curve": bench_vco_curve}
+BENCHES = {"convert": bench_convert, "power": bench_power, "reach": bench_reach, "settling": bench_settling, "trim": bench_trim, "trim_drift": bench_trim_drift, "vco_curve": bench_vco_curve}
 
 
 def main(argv=None):

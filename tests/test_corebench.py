@@ -1,14 +1,16 @@
 # ===========================================================================
-# test_corebench.py  Trim choice and curve arithmetic of the benches
+# test_corebench.py  Trim choice, curve and settling arithmetic of the benches
 # ===========================================================================
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import corebench  # noqa: E402
+import measure  # noqa: E402
 
 TARGET = corebench.TARGET_HZ
 
@@ -175,3 +177,124 @@ def test_search_stops_at_every_step_and_runs_on_past_the_choice():
     assert stops[-1] == pytest.approx(corebench.SHORT_SEARCH_END_S)
     assert "tran 0.4n 0.0003 0 0.4n" in control
     assert control.count("resume") == corebench.SEARCH_STEPS - 1
+
+
+# ---------------------------------------------------------------------------
+# Settling after code steps
+# ---------------------------------------------------------------------------
+PERIOD = 1 / 64e6
+
+
+def test_running_average_spans_exactly_its_periods():
+    # one period 1% long at interval 20: the averages that hold it start at edges 5 to 20
+    intervals = np.full(40, PERIOD)
+    intervals[20] *= 1.01
+    edges = np.concatenate([[0.0], np.cumsum(intervals)])
+    times, hz = corebench.running_frequency(edges, 16)
+    assert times.size == edges.size - 16
+    assert times == pytest.approx(edges[:-16], abs=1e-15)
+    slow = np.nonzero(hz < 64e6 * (1 - 1e-6))[0]
+    assert list(slow) == list(range(5, 21))
+    assert hz[0] == pytest.approx(64e6, rel=1e-12)
+    assert hz[10] == pytest.approx(16 / (16 * PERIOD + 0.01 * PERIOD), rel=1e-12)
+
+
+def test_running_average_refuses_short_or_garbled_edges():
+    with pytest.raises(corebench.BenchError):
+        corebench.running_frequency(np.arange(16) * PERIOD, 16)
+    with pytest.raises(corebench.BenchError):
+        corebench.running_frequency([], 16)
+    edges = np.arange(40) * PERIOD
+    edges[7] = np.nan
+    with pytest.raises(corebench.BenchError):
+        corebench.running_frequency(edges, 16)
+    edges = np.arange(40) * PERIOD
+    edges[[7, 8]] = edges[[8, 7]]
+    with pytest.raises(corebench.BenchError):
+        corebench.running_frequency(edges, 16)
+
+
+def test_settling_time_is_the_start_of_the_last_run_inside():
+    times = np.arange(10.0)
+    values = [1.1, 0.95, 1.00001, 1.02, 1.00005, 0.99995, 1.0, 1.0, 1.0, 1.0]
+    assert corebench.settling_time(times, values, 1.0, 1e-4) == 4.0
+    assert corebench.settling_time(times, values, 1.0, 0.03) == 2.0
+    assert corebench.settling_time(times, values, 1.0, 0.2) == 0.0
+    # a late excursion counts, however short
+    values[7] = 1.0002
+    assert corebench.settling_time(times, values, 1.0, 1e-4) == 8.0
+
+
+def test_settling_time_fails_without_a_settled_end_or_a_final_value():
+    times = np.arange(4.0)
+    with pytest.raises(corebench.BenchError):
+        corebench.settling_time(times, [1.0, 1.0, 1.0, 1.01], 1.0, 1e-4)
+    with pytest.raises(corebench.BenchError):
+        corebench.settling_time(times, [1.0, np.nan, 1.0, 1.0], 1.0, 1e-4)
+    with pytest.raises(corebench.BenchError):
+        corebench.settling_time([], [], 1.0, 1e-4)
+    with pytest.raises(corebench.BenchError):
+        corebench.settling_time(times, [1.0] * 4, 0.0, 1e-4)
+
+
+def exponential_edges(final, size, tau, step, end):
+    """Edges of a ring whose frequency is final * (1 + size * exp(-(t - step) / tau)) after step."""
+    grid = np.linspace(step, end, 400001)
+    phase = final * ((grid - step) + size * tau * (1 - np.exp(-(grid - step) / tau)))
+    return np.interp(np.arange(np.ceil(phase[-1])), phase, grid)
+
+
+def test_step_settling_of_an_exponential_tail():
+    final, size, tau, step, end = 64e6, -0.02, 0.1e-6, 3e-6, 6e-6
+    edges = exponential_edges(final, size, tau, step, end)
+    figures = corebench.step_settling(edges, step, end)
+    assert figures["final_mhz"] == pytest.approx(64.0, rel=1e-7)
+
+    # a 16-period average from time s is off by size * exp(-s / tau) * gain
+    span = 16 / final
+    gain = tau / span * (1 - np.exp(-span / tau))
+    for name, tolerance in corebench.SETTLING_TOLERANCES.items():
+        expected = tau * np.log(abs(size) * gain / tolerance)
+        assert figures[f"settle_{name}_us"] * 1e-6 == pytest.approx(expected, abs=1.5 / final)
+    for name, delay in corebench.SETTLING_PROBES.items():
+        expected = size * np.exp(-delay / tau) * gain
+        assert figures[f"dev_{name}_pct"] / 100 == pytest.approx(expected, rel=0.05)
+
+    begin = corebench.STEP_SETTLE_S
+    length = corebench.SHORT_MEASURE_S
+    window = size * tau * (np.exp(-begin / tau) - np.exp(-(begin + length) / tau)) / length
+    assert figures["window_pct"] / 100 == pytest.approx(window, rel=0.05)
+
+
+def test_step_settling_fails_on_a_hold_with_too_few_edges():
+    edges = np.arange(10) * PERIOD + 3e-6
+    with pytest.raises(corebench.BenchError):
+        corebench.step_settling(edges, 3e-6, 6e-6)
+
+
+def test_glitch_on_the_ring_fails():
+    edges = np.arange(40) * PERIOD
+    assert corebench.checked_edges(edges, "n1").size == 40
+    with pytest.raises(corebench.BenchError):
+        corebench.checked_edges(np.sort(np.append(edges, edges[20] + 0.2 * PERIOD)), "n1")
+
+
+def test_ring_edges_from_a_wrdata_file(tmp_path):
+    # n1 swings about cm_sense at 64 MHz, ring_clk is its inverse
+    time = np.arange(0, 2e-6, 0.4e-9)
+    common_mode = 0.57 + 0.003 * np.sin(2 * np.pi * 192e6 * time)
+    node = 0.57 + 0.37 * np.cos(2 * np.pi * 64e6 * time)
+    clock = 0.9 - 0.9 * np.tanh(40 * (node - 0.57))
+    columns = [clock, node, common_mode, np.full_like(time, 0.59), np.full_like(time, 0.87)]
+    wave = tmp_path / "settling.txt"
+    np.savetxt(wave, np.column_stack([time] + columns))
+    loaded, values = measure.read_wrdata(wave, len(corebench.SETTLING_SAVE))
+    ring = corebench.ring_edges(loaded, values)
+    assert ring.size == 128
+    assert corebench.mean_frequency(ring, 0, 2e-6) == pytest.approx(64e6, rel=1e-4)
+    assert corebench.clock_edges(loaded, values, 1.8).size in (127, 128)
+
+    # a column short: the file is refused
+    np.savetxt(wave, np.column_stack([time] + columns[:-1]))
+    with pytest.raises(ValueError):
+        measure.read_wrdata(wave, len(corebench.SETTLING_SAVE))
