@@ -7,7 +7,7 @@ KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD      := build
 NGSPICE    := ngspice -b
 
-.PHONY: all build layout extracted test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach clean
+.PHONY: all build layout extracted test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach trim-settling clean
 
 all: build
 
@@ -93,13 +93,15 @@ ring-step:
 # ---------------------------------------------------------------------------
 # Records outside CI
 # ---------------------------------------------------------------------------
-# Short benches at the crossings of the ranges, and the coarse reach of ten
-# mismatch samples at the two extremes, from a configuration with no rows.
-# Each bench and corner runs in its own folder, all nine at once.
+# Short benches at the crossings of the ranges, the coarse reach of ten
+# mismatch samples at the two extremes, and the ring's settling after code
+# steps at tt and the extremes, from a configuration with no rows. Each
+# crossing bench and corner runs in its own folder, all nine at once.
 RECORDS          := benches/crossings/crossings.toml
 CROSSINGS        := ss_cold_low_passives ff_hot_low_supply ff_hot_high_passives
 CROSSING_BENCHES := startup cm_step trim
 REACH_CORNERS    := ss_cold ff_hot
+SETTLING_CORNERS := tt ss_cold ff_hot
 
 crossings: build
 	@mkdir -p $(BUILD)/records
@@ -128,6 +130,19 @@ trim-reach: build
 	@for corner in $(REACH_CORNERS); do \
 	  grep -H -E '^coarse_estimate' $(BUILD)/records/reach_$$corner/spec/reach/*/command.log; \
 	done
+
+trim-settling: build
+	@mkdir -p $(BUILD)/records
+	@for corner in $(SETTLING_CORNERS); do \
+	  signoff sim $(RECORDS) settling --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/records/settling_$$corner \
+	    > $(BUILD)/records/settling_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(SETTLING_CORNERS); do \
+	  grep -q -E "^settling $$corner: " $(BUILD)/records/settling_$$corner.log || \
+	    { echo "trim-settling: settling at $$corner printed no figures"; exit 1; }; \
+	done
+	@grep -h -E '^settling [a-z_]+: ' $(BUILD)/records/settling_*.log
 
 clean:
 	rm -rf $(BUILD)
