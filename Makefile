@@ -139,10 +139,10 @@ trim-settling: build
 	    > $(BUILD)/records/settling_$$corner.log 2>&1 & \
 	done; wait
 	@for corner in $(SETTLING_CORNERS); do \
-	  grep -q -E "^settling $$corner: " $(BUILD)/records/settling_$$corner.log || \
+	  grep -q -E "^settling $$corner: [a-z0-9_]+=" $(BUILD)/records/settling_$$corner.log || \
 	    { echo "trim-settling: settling at $$corner printed no figures"; exit 1; }; \
 	done
-	@grep -h -E '^settling [a-z_]+: ' $(BUILD)/records/settling_*.log
+	@grep -h -E '^settling [a-z_]+: [a-z0-9_]+=' $(BUILD)/records/settling_*.log
 
 clean:
 	rm -rf $(BUILD)

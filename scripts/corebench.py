@@ -514,7 +514,8 @@ AVERAGE_PERIODS = 16
 SETTLING_TOLERANCES = {"100ppm": 1e-4, "500ppm": 5e-4}
 SETTLING_PROBES = {"500ns": 0.5e-6, "1000ns": 1e-6}
 SETTLING_WAVE = "settling.txt"
-SETTLING_SAVE = ["ring_clk", "xcore.n1", "xcore.cm_sense", "xcore.xtrim.vbl", "xcore.top"]
+SETTLING_SAVE = ["ring_clk", "xcore.n1", "xcore.cm_sense", "xcore.xtrim.vbl", "xcore.xtrim.vbf",
+                 "xcore.top", "xcore.bot"]
 
 
 def settling_times():

@@ -285,7 +285,7 @@ def test_ring_edges_from_a_wrdata_file(tmp_path):
     common_mode = 0.57 + 0.003 * np.sin(2 * np.pi * 192e6 * time)
     node = 0.57 + 0.37 * np.cos(2 * np.pi * 64e6 * time)
     clock = 0.9 - 0.9 * np.tanh(40 * (node - 0.57))
-    columns = [clock, node, common_mode, np.full_like(time, 0.59), np.full_like(time, 0.87)]
+    columns = [clock, node, common_mode] + [np.full_like(time, 0.7)] * 4
     wave = tmp_path / "settling.txt"
     np.savetxt(wave, np.column_stack([time] + columns))
     loaded, values = measure.read_wrdata(wave, len(corebench.SETTLING_SAVE))
