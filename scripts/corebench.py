@@ -535,9 +535,9 @@ def checked_edges(edges, name):
 
 
 # ring_clk switches within one 0.4 ns time step, so its interpolated edges
-# scatter by about 80 ps and a 16-period average by 400 ppm. The ring is
-# therefore timed on n1, whose edges take about 4 ns, where it falls through
-# the ring's common mode. ring_clk rises about 2.5 ns after each such edge.
+# scatter by about 80 ps and a 16-period average by 300 to 400 ppm rms.
+# The ring is therefore timed on n1, whose edges take about 4 ns, where it
+# falls through the ring's common mode. ring_clk rises 2 to 3.3 ns later.
 def ring_edges(time, values):
     """Falling crossings of n1 through cm_sense, from the columns of SETTLING_SAVE."""
     node, common_mode = values[SETTLING_SAVE.index("xcore.n1")], values[SETTLING_SAVE.index("xcore.cm_sense")]
