@@ -7,7 +7,7 @@ KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD      := build
 NGSPICE    := ngspice -b
 
-.PHONY: all build layout extracted test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach clean
+.PHONY: all build layout extracted test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach trim-settling clean
 
 all: build
 
@@ -93,10 +93,10 @@ ring-step:
 # ---------------------------------------------------------------------------
 # Records outside CI
 # ---------------------------------------------------------------------------
-# Short benches at the crossings of the ranges, and the coarse reach of ten
-# mismatch samples at the tester condition, from a configuration with no
-# rows. Each crossing bench and corner runs in its own folder, all nine at
-# once.
+# Short benches at the crossings of the ranges, the coarse reach of ten
+# mismatch samples at the tester condition, and the ring's settling after
+# code steps at tt and the extremes, from a configuration with no rows. Each
+# crossing bench and corner runs in its own folder, all nine at once.
 RECORDS          := benches/crossings/crossings.toml
 CROSSINGS        := ss_cold_low_passives ff_hot_low_supply ff_hot_high_passives
 CROSSING_BENCHES := startup cm_step trim
@@ -104,6 +104,7 @@ REACH_SLOW       := ss_tester
 REACH_FAST       := ff_tester
 REACH_SAMPLES    := 10
 REACH_CORES      := 2
+SETTLING_CORNERS := tt ss_cold ff_hot
 
 crossings: build
 	@mkdir -p $(BUILD)/records
@@ -138,6 +139,19 @@ trim-reach: build
 	@python3 scripts/reach_record.py --samples $(REACH_SAMPLES) \
 	  --slow $(REACH_SLOW) $(BUILD)/records/reach_$(REACH_SLOW) \
 	  --fast $(REACH_FAST) $(BUILD)/records/reach_$(REACH_FAST)
+
+trim-settling: build
+	@mkdir -p $(BUILD)/records
+	@for corner in $(SETTLING_CORNERS); do \
+	  signoff sim $(RECORDS) settling --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/records/settling_$$corner \
+	    > $(BUILD)/records/settling_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(SETTLING_CORNERS); do \
+	  grep -q -E "^settling $$corner: [a-z0-9_]+=" $(BUILD)/records/settling_$$corner.log || \
+	    { echo "trim-settling: settling at $$corner printed no figures"; exit 1; }; \
+	done
+	@grep -h -E '^settling [a-z_]+: [a-z0-9_]+=' $(BUILD)/records/settling_*.log
 
 clean:
 	rm -rf $(BUILD)

@@ -30,7 +30,7 @@ were not timed again, so their figures are the first build's estimates.
    * - trim
      - 29 us search, 1 us steps and 5 us on the two final codes
      - 9 min
-     - 264 to 285 s over its 13 runs on the schematic, 294 to 370 s extracted (3e6c6dc)
+     - 264 to 285 s over its 13 runs on the schematic, 294 to 370 s extracted (3e6c6dc), 320 to 402 s extracted with the timing from the second rise (878d0ae, signoff sim at tt with 10 samples and at each extreme)
    * - trim_drift (each temperature)
      - 29 us search at 27 C, 8 us at temperature
      - 4 min
@@ -40,9 +40,9 @@ were not timed again, so their figures are the first build's estimates.
      - 45 min
      - 2029 to 2336 s on the schematic, 2434 to 2753 s extracted (3e6c6dc)
    * - power
-     - 3 us core, 0.2 us logic on cells
+     - 31.5 us core, the short search and 1 us at the code it finds, 0.2 us logic on cells
      - 3 min
-     - 198 s on the schematic, 244 s extracted (3e6c6dc)
+     - 198 s on the schematic and 244 s extracted (3e6c6dc) with 3 us at code 16/16, 585 s extracted with the search (878d0ae, signoff sim at tt)
    * - comparator (one sample)
      - short
      - 10 s
