@@ -10,6 +10,15 @@ sets xtrtol to 7. Before that, ngspice cut trtol to 1 for the whole circuit
 because of the XSPICE bridges, which doubled the time points
 (convert_xspice_trtol.rst).
 
+On the whole extracted core the step costs more than on the ring alone.
+The settling bench's decks, run again at a 0.05 ns step, read 0.03% to
+0.07% higher at tt and 0.07% to 0.11% higher at ff_hot than at 0.4 ns
+(trim_settling.rst, section 5, decks run outside the project). The trim
+search and its final readings share the step, so the search still lands
+within half a fine unit of what it reads, but the code it picks would move
+by about one fine unit at the finer step. No bench's step has been changed
+for this yet.
+
 The table below gives each bench's CPU time per run beside the
 architecture's budget. The measured column is the cpu_s figure that the
 command benches print, from the CI run of revision 50936a3, with eight runs

@@ -51,3 +51,32 @@ and fails the test, and the new timing reads it within 0.02%.
 With the fix, sample 3 at tt read 64.430 MHz at coarse 23 fine 16 and
 landed on coarse 23 fine 1 at -4.5 kHz (trim, extracted core, signoff sim
 with ten samples at revision 878d0ae).
+
+The trim bench was then run with ten mismatch samples at each locked
+corner, at 1.8 V and 27 C as the trim rows set (signoff sim trim,
+extracted core, revision 878d0ae). The table gives the nominal part and
+the spread of the samples.
+
+.. list-table:: Trim with the new timing, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - Nominal code and error
+     - Ten samples, codes
+     - Ten samples, error (kHz)
+     - Largest spread of a step
+   * - tt
+     - 21/6, +10.2 kHz
+     - 20/6 to 24/9
+     - -6.3 to +16.3
+     - 0.114%
+   * - ss_cold
+     - 22/20, -6.9 kHz
+     - 21/26 to 25/14
+     - -14.5 to +10.9
+     - 0.087%
+   * - ff_hot
+     - 14/4, +9.2 kHz
+     - 12/19 to 17/17
+     - -11.8 to +8.8
+     - 0.129%
