@@ -74,8 +74,14 @@ codes over 5 us, whose nearer gives f0_error_khz. At tt both searches chose
 coarse 18 and fine 19, the short one in 292 s (signoff sim trim,
 schematic).
 
-signoff starts the function rows first, so the three convert runs, at
-34 to 39 CPU minutes each, set the floor of the wall time. The CI run of
-50936a3 took 2,497 s of wall time, which .ci/run prints, against the
-60 minutes that CI is held to and the 30-minute aim, which convert alone
-rules out.
+signoff starts the function rows first, so the three convert runs set the
+floor of the wall time. The CI run of 50936a3 took 2,497 s of wall time,
+with convert at 34 to 39 CPU minutes a run on the schematic. On the
+extracted core the clean-clone CI run of 5d46930 took 3,533 s of wall time
+and 349.1 CPU minutes, both printed by .ci/run. Its convert runs took
+2,673 to 3,227 CPU s, and the last of them ended about 53 minutes into the
+run, so the wall time stands 67 s under the 60 minutes that CI is held to.
+The command benches' cpu_s add up to 309 of the 349 minutes (convert 150,
+trim 84, vco_curve 47, trim_drift 15, power 11). A machine with 2 cores
+would need about 175 minutes, over CI's 120, which stands in
+signoff/pending.
