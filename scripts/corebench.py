@@ -230,8 +230,9 @@ SHORT_SEARCH_END_S = search_times(SHORT_MEASURE_S, FULL_MEASURE_S)[-1][1]
 
 
 # Edge interpolation at the 0.4 ns step leaves the ten-period estimate up to
-# about 0.1% from the window's on the drawn core (trim at tt, 10 samples). A
-# first edge misplaced by 0.8 ns, a twentieth of a period, moves it by 0.5%.
+# 0.13% from the window's on the drawn core (trim with ten samples at each
+# locked corner). A first edge misplaced by 0.8 ns, a twentieth of a period,
+# moves it by 0.5%.
 STEP_SPREAD_LIMIT_PCT = 0.5
 
 
@@ -580,15 +581,6 @@ def running_frequency(edges, periods=AVERAGE_PERIODS):
     return edges[:-periods], periods / (edges[periods:] - edges[:-periods])
 
 
-def mean_frequency(edges, begin, end):
-    """Frequency over the whole periods between two times."""
-    edges = np.asarray(edges, dtype=float)
-    inside = edges[(edges >= begin) & (edges <= end)]
-    if inside.size < 3:
-        raise BenchError(f"only {inside.size} edges between {begin:.6g} and {end:.6g} s")
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
 def settling_time(times, values, final, tolerance):
     """First time from which every value stays within the tolerance of final."""
     values = np.asarray(values, dtype=float)
@@ -604,7 +596,7 @@ def settling_time(times, values, final, tolerance):
 
 def step_deviation(edges, step, end):
     """Final frequency, and the running average's time after the step and fraction off final."""
-    final = mean_frequency(edges, end - SETTLING_FINAL_S, end)
+    final, _ = measure.edge_frequency(edges, end - SETTLING_FINAL_S, end)
     edges = np.asarray(edges, dtype=float)
     times, hz = running_frequency(edges[(edges >= step) & (edges <= end)])
     return final, times - step, hz / final - 1
@@ -621,7 +613,7 @@ def step_settling(edges, step, end):
         if index == after.size:
             raise BenchError(f"no running average starts {delay:g} s after the step at {step:.6g} s")
         figures[f"dev_{name}_pct"] = deviation[index] * 100
-    window = mean_frequency(edges, step + STEP_SETTLE_S, step + STEP_SETTLE_S + SHORT_MEASURE_S)
+    window, _ = measure.edge_frequency(edges, step + STEP_SETTLE_S, step + STEP_SETTLE_S + SHORT_MEASURE_S)
     figures["window_pct"] = (window / final - 1) * 100
     return figures
 
@@ -655,7 +647,7 @@ def bench_settling(env):
     scatter = np.interp(times, clock_times, clock_hz) / ring_hz - 1
     print_figure("clk_average_scatter_ppm", np.sqrt(np.mean(scatter ** 2)) * 1e6)
 
-    previous = mean_frequency(ring, steps[0] - SETTLING_FINAL_S, steps[0])
+    previous, _ = measure.edge_frequency(ring, steps[0] - SETTLING_FINAL_S, steps[0])
     print_figure("start_final_mhz", previous / 1e6)
     for (name, _, _), step, end in zip(SETTLING_STEPS, steps, steps[1:] + [stop]):
         figures = step_settling(ring, step, end)
@@ -858,6 +850,8 @@ xlogic vdd 0 ring_clk rst_n sample sign {targets} {outputs} dayspike_logic_gates
 
 
 def bench_power(env):
+    if not LOGIC_CELLS.exists():
+        raise BenchError(f"{LOGIC_CELLS} is missing: run make logic-synth")
     # The short search runs first, so the current is read at the code that
     # trims the ring to 64 MHz and not at the nominal code.
     begin = SHORT_SEARCH_END_S + CORE_SETTLE_S

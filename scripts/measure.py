@@ -58,14 +58,21 @@ def frequency(t, v, level, t_start, t_stop, edge="rise"):
 
     Returns (frequency_hz, periods).
     """
+    return edge_frequency(crossings(t, v, level, edge), t_start, t_stop, f"{edge} crossings of {level}")
+
+
+def edge_frequency(edges, t_start, t_stop, name="edges"):
+    """Frequency over the whole periods between the edges inside [t_start, t_stop].
+
+    Returns (frequency_hz, periods).
+    """
     if not t_stop > t_start:
         raise ValueError(f"empty interval [{t_start}, {t_stop}]")
-    times = crossings(t, v, level, edge)
+    times = np.asarray(edges, dtype=float)
     times = times[(times >= t_start) & (times <= t_stop)]
     if times.size < 3:
         raise ValueError(
-            f"only {times.size} {edge} crossings of {level} between {t_start} and {t_stop}, "
-            "at least 3 are needed")
+            f"only {times.size} {name} between {t_start} and {t_stop}, at least 3 are needed")
     periods = times.size - 1
     return periods / (times[-1] - times[0]), periods
 

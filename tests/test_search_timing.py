@@ -89,7 +89,7 @@ def test_window_starting_on_an_edge_reads_the_true_period(tmp_path):
 
 def test_window_between_edges_reads_the_true_period(tmp_path):
     begin = 2e-6 + PERIOD_S / 2
-    control = corebench.timed_frequency("final coarse 16 fine 0", begin, begin + 5e-6 - 3e-6, VDD)
+    control = corebench.timed_frequency("final coarse 16 fine 0", begin, begin + 2e-6, VDD)
     rows = corebench.parse_steps(run(tmp_path, "timing", control))
     assert rows[0][3] * PERIOD_S == pytest.approx(1.0, abs=2e-4)
 

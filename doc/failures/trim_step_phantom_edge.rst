@@ -38,15 +38,17 @@ Every window is timed from its second rise after td (scripts/corebench.py,
 timed_frequency, and the power bench now times the ring from the saved
 clock in Python). The control script echoes the spread between the
 ten-period estimate and the whole window's, and a step whose spread exceeds
-0.5% fails the run. On the drawn core at tt the spread stays within about
-0.1%, which is edge interpolation at the 0.4 ns step, while a first edge
+0.5% fails the run. On the drawn core the spread stays within 0.13% at
+the three corners with ten samples each (revision 878d0ae), which is edge
+interpolation at the 0.4 ns step, while a first edge
 misplaced by a twentieth of a period gives 0.5%. The two block benches
 count from their second rise too. They were not rerun.
 
 tests/test_search_timing.py runs the search's timing on a small deck whose
 clock has a known period of 15.6 ns and whose window starts on the last
-time point before a rising edge. The old timing read that window 0.61% low
-and fails the test, and the new timing reads it within 0.02%.
+time point before a rising edge. The timing of revision 2f208bf, run once
+against that deck at revision 878d0ae, read the window 0.61% low and
+fails the test, and the new timing reads it within 0.02%.
 
 With the fix, sample 3 at tt read 64.430 MHz at coarse 23 fine 16 and
 landed on coarse 23 fine 1 at -4.5 kHz (trim, extracted core, signoff sim
