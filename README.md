@@ -41,7 +41,11 @@ three cell configurations ended SIGNOFF PASS, the core configuration ended
 SIGNOFF OPEN with only the rows of signoff/pending open, and 88 unit tests
 passed. signoff labels the core configuration's figures "schematic" in its
 own output, which is wrong for these mixed netlists and stands in
-signoff/pending as a tool row. Later revisions changed only documents.
+signoff/pending as a tool row. Of the later revisions, a9f9414 moved the
+whole-period arithmetic of the settling bench into scripts/measure.py and
+restored the power bench's check for the logic netlist. Its unit tests
+passed and the power bench gave the same figure at tt, but no clean-clone
+CI was run on it. The others changed only documents.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
