@@ -18,7 +18,7 @@ all: build
 # ---------------------------------------------------------------------------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-build: layout extracted logic-synth logic-cosim
+build: layout extracted logic-synth logic-cosim model
 
 # klayout.db is in the Python that comes with the EDA tools.
 PYTHON_EXE ?= /opt/eda/bin/python3
