@@ -7,7 +7,8 @@ KIT_LIB    := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 BUILD      := build
 NGSPICE    := ngspice -b
 
-.PHONY: all build layout extracted test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach trim-settling clean
+.PHONY: all build layout extracted test check signoff varactor-cv ring-law ring-cm ring-step crossings trim-reach trim-settling \
+        spike-record drift-convert r4-runs clean
 
 all: build
 
@@ -152,6 +153,55 @@ trim-settling: build
 	    { echo "trim-settling: settling at $$corner printed no figures"; exit 1; }; \
 	done
 	@grep -h -E '^settling [a-z_]+: [a-z0-9_]+=' $(BUILD)/records/settling_*.log
+
+# ---------------------------------------------------------------------------
+# Conversion records outside CI
+# ---------------------------------------------------------------------------
+# Each is one or two runs of convert with the logic in d_cosim, about an
+# hour of CPU each, all started at once. The R4 runs apply a deliberate test
+# bug to a copy of the sources and must count code errors.
+DRIFT_CORNERS := tt_cold tt_hot
+R4_PATCHES    := vin_varactors_on_vip trim_forced_coarse0
+
+spike-record: build
+	@mkdir -p $(BUILD)/records
+	@signoff sim $(RECORDS) spike_record --corner tt --samples 0 -j 1 \
+	  --out $(BUILD)/records/spike_record > $(BUILD)/records/spike_record.log 2>&1; \
+	grep -q -E "^spike_record tt: .*code_errors=" $(BUILD)/records/spike_record.log || \
+	  { echo "spike-record: no code_errors, see $(BUILD)/records/spike_record.log"; exit 1; }
+	@grep -h -E '^spike_record tt: ' $(BUILD)/records/spike_record.log
+
+drift-convert: build
+	@mkdir -p $(BUILD)/records
+	@for corner in $(DRIFT_CORNERS); do \
+	  signoff sim $(RECORDS) convert_drift --corner $$corner --samples 0 -j 1 \
+	    --out $(BUILD)/records/drift_$$corner > $(BUILD)/records/drift_$$corner.log 2>&1 & \
+	  sleep 10; \
+	done; wait
+	@for corner in $(DRIFT_CORNERS); do \
+	  grep -q -E "^convert_drift $$corner: .*code_errors=" $(BUILD)/records/drift_$$corner.log || \
+	    { echo "drift-convert: no code_errors at $$corner, see $(BUILD)/records/drift_$$corner.log"; exit 1; }; \
+	done
+	@grep -h -E '^convert_drift [a-z_]+: ' $(BUILD)/records/drift_*.log
+
+r4-runs:
+	@mkdir -p $(BUILD)/records
+	@for patch in $(R4_PATCHES); do \
+	  folder=$(CURDIR)/$(BUILD)/records/r4_$$patch; \
+	  rm -rf $$folder; mkdir -p $$folder/tree; \
+	  git ls-files -z | rsync -a --from0 --files-from=- ./ $$folder/tree/; \
+	  ( cd $$folder/tree && git apply --unsafe-paths $(CURDIR)/tests/faults/$$patch.patch && \
+	    $(MAKE) build > $$folder/build.log 2>&1 && \
+	    signoff sim signoff/dayspike_adc.toml convert --corner tt --samples 0 -j 1 \
+	      --out $$folder/run > $$folder/convert.log 2>&1 ) & \
+	done; wait
+	@status=0; for patch in $(R4_PATCHES); do \
+	  log=$(BUILD)/records/r4_$$patch/convert.log; \
+	  errors=$$(grep -h -o -E '^convert tt: .*code_errors=[0-9.]+' $$log | sed 's/.*code_errors=//'); \
+	  if [ -z "$$errors" ]; then echo "r4-runs: $$patch printed no code_errors, see $$log"; status=1; \
+	  elif [ "$$errors" = 0 ]; then echo "r4-runs: $$patch converted with 0 code errors, so convert missed it"; status=1; \
+	  else echo "r4-runs: $$patch: convert counted $$errors code errors"; fi; \
+	done; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -668,6 +668,12 @@ FIRST_SAMPLE_S = SHORT_SEARCH_END_S + 2.5e-6
 READ_DELAY_S = 0.5e-6
 # Known answers: the window after the first capture, then one window each
 CONVERT_WINDOWS = [("zero", 0.0), ("positive", 0.3), ("full_negative", -0.45)]
+# A spike as the windows see it: background, noise inside the zero code, the
+# trough past full scale, the overshoot and its decay
+SPIKE_WINDOWS = [("zero", 0.0), ("zero", 0.015), ("full_negative", -0.45),
+                 ("positive", 0.2), ("positive", 0.06), ("zero", 0.0)]
+# The drift record trims at this temperature and converts at the corner's
+TRIM_TEMP_C = 27
 OUTPUT_BITS = ([f"code{bit}" for bit in range(7, -1, -1)]
                + [f"count{bit}" for bit in range(12, -1, -1)] + ["valid"])
 COSIM_IMAGE = ROOT / "build" / "logic" / "dayspike_cosim.vvp"
@@ -682,12 +688,12 @@ def bits_of(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def convert_stimulus(vdd):
+def convert_stimulus(vdd, windows=CONVERT_WINDOWS):
     """Reset, sample and the stepped input, one level for each window."""
-    captures = [FIRST_SAMPLE_S + index * WINDOW_S for index in range(len(CONVERT_WINDOWS) + 1)]
+    captures = [FIRST_SAMPLE_S + index * WINDOW_S for index in range(len(windows) + 1)]
     plus, minus = [f"0 {{vdd/2}}"], [f"0 {{vdd/2}}"]
     previous = 0.0
-    for (kind, vdiff), begin in zip(CONVERT_WINDOWS, captures):
+    for (kind, vdiff), begin in zip(windows, captures):
         for source, sign in ((plus, 1), (minus, -1)):
             source.append(f"{begin:.6g} {{vdd/2 + {sign * previous / 2:.4g}}}")
             source.append(f"{begin + 1e-9:.6g} {{vdd/2 + {sign * vdiff / 2:.4g}}}")
@@ -739,58 +745,84 @@ def read_outputs(output, label):
             "valid": int(levels["valid"] > vdd_level / 2)}
 
 
-def bench_convert(env):
+def run_convert(env, windows, name="convert", code=None):
+    """Windows of conversion with the logic acting, after the short search or at a given code.
+
+    Prints each window's record and returns the number of code errors.
+    """
     if not COSIM_IMAGE.exists():
         raise BenchError(f"{COSIM_IMAGE} is missing: run make logic-cosim")
     link = env["dir"] / COSIM_LINK
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(COSIM_IMAGE.resolve())
-    inputs, controls, captures = convert_stimulus(env["vdd"])
-    body = testbench(inputs, controls, **SEARCH_START)
+    inputs, controls, captures = convert_stimulus(env["vdd"], windows)
+    start_code = SEARCH_START if code is None else {"coarse": code[0], "fine": code[1]}
+    body = testbench(inputs, controls, **start_code)
     body += cosim_logic(env["vdd"])
     stop = captures[-1] + READ_DELAY_S + 0.1e-6
-    search = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"])
+    if code is None:
+        run = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"]) + "resume\n"
+    else:
+        run = f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}\n"
     reads = [("first", captures[0] + READ_DELAY_S), ("before", captures[1] - 0.2e-6)]
     reads += [(f"window{index}", capture + READ_DELAY_S) for index, capture in enumerate(captures[1:])]
-    measures = "\n".join(f"meas tran {label}_{name} find v({name}) at={at:.6g}"
-                         for label, at in reads for name in OUTPUT_BITS)
-    wave = env["dir"] / "convert_clock.txt"
+    measures = "\n".join(f"meas tran {label}_{bit} find v({bit}) at={at:.6g}"
+                         for label, at in reads for bit in OUTPUT_BITS)
+    wave = env["dir"] / f"{name}_clock.txt"
     # XSPICE cuts trtol from 7 to 1 for the whole circuit when any A device is
     # present, which doubles the time points and sets the ring's time step
     # apart from the other decks'. xtrtol keeps their control.
     control = (f"set xtrtol=7\n"
                f"{SEARCH_SAVE} {' '.join(OUTPUT_BITS)}\n"
-               f"{search}resume\n"
+               f"{run}"
                f"{measures}\n"
                f"wrdata {wave} v(ring_clk)\n")
-    output = run_ngspice(env["dir"], "convert", deck(env, "conversion", body, control))
+    output = run_ngspice(env["dir"], name, deck(env, "conversion", body, control))
     failed = COSIM_FAILED.search(output)
     if failed:
         raise BenchError(f"the logic did not load in d_cosim: {failed.group(0)}")
-    rows = parse_steps(output)
-    print_trim(*choose_trim(rows), rows)
+    if code is None:
+        rows = parse_steps(output)
+        print_trim(*choose_trim(rows), rows)
     time, values = measure.read_wrdata(wave, 1)
     clock = values[0]
     edges = measure.crossings(time, clock, env["vdd"] / 2, "rise")
 
     first = read_outputs(output, "first")
     before = read_outputs(output, "before")
-    windows = [dict(first, expected={"kind": "first"}, periods_spice=0,
+    records = [dict(first, expected={"kind": "first"}, periods_spice=0,
                     valid=max(first["valid"], before["valid"]))]
-    for index, (kind, vdiff) in enumerate(CONVERT_WINDOWS):
+    for index, (kind, vdiff) in enumerate(windows):
         record = read_outputs(output, f"window{index}")
         begin, end = captures[index], captures[index + 1]
         record["periods_spice"] = sum(1 for edge in edges if begin <= edge < end)
         record["expected"] = {"kind": kind}
-        windows.append(record)
+        records.append(record)
+        print_figure(f"window{index}_vdiff_mv", vdiff * 1000)
         print_figure(f"window{index}_count", record["count_logic"])
         print_figure(f"window{index}_periods", record["periods_spice"])
         print_figure(f"window{index}_magnitude", record["magnitude"])
         print_figure(f"window{index}_sign", record["sign"])
         print_figure(f"window{index}_valid", record["valid"])
-    print_figure("first_valid", windows[0]["valid"])
-    print_figure("code_errors", measure.code_errors(windows))
+    print_figure("first_valid", records[0]["valid"])
+    return measure.code_errors(records)
+
+
+def bench_convert(env):
+    print_figure("code_errors", run_convert(env, CONVERT_WINDOWS))
+
+
+def bench_spike_record(env):
+    print_figure("code_errors", run_convert(env, SPIKE_WINDOWS, name="spike"))
+
+
+def bench_convert_drift(env):
+    """Conversion at the corner's temperature with the code that the search finds at 27 C."""
+    coarse, fine, freq, rows = run_trim(env, SHORT_MEASURE_S, temp=TRIM_TEMP_C)
+    print_trim(coarse, fine, freq, rows)
+    print_figure("convert_temp_c", env["temp"])
+    print_figure("code_errors", run_convert(env, CONVERT_WINDOWS, code=(coarse, fine)))
 
 
 # ---------------------------------------------------------------------------
@@ -884,7 +916,7 @@ def bench_power(env):
     print_figure("supply_uw", core_uw + logic_uw)
 
 
-BENCHES = {"convert": bench_convert, "power": bench_power, "reach": bench_reach, "settling": bench_settling, "trim": bench_trim, "trim_drift": bench_trim_drift, "vco_curve": bench_vco_curve}
+BENCHES = {"convert": bench_convert, "convert_drift": bench_convert_drift, "spike_record": bench_spike_record, "power": bench_power, "reach": bench_reach, "settling": bench_settling, "trim": bench_trim, "trim_drift": bench_trim_drift, "vco_curve": bench_vco_curve}
 
 
 def main(argv=None):
