@@ -167,6 +167,7 @@ module dayspike_model_tb;
   bit  seen [2][128];
   int  monotonic_errors = 0;
   real width_volts [2];
+  int  dump_file = 0;
 
   task automatic run_ramp(input real direction, input real end_volts, input int polarity);
     int  samples;
@@ -188,6 +189,7 @@ module dayspike_model_tb;
       if (valid !== 1'b1) $fatal(1, "model: valid low during the ramp");
       magnitude = int'(code[6:0]);
       seen[code[7]][magnitude] = 1'b1;
+      if (dump_file != 0) $fdisplay(dump_file, "%0.6e %0d %0d %0d", vdiff, code[7], magnitude, count);
       if (magnitude < largest - 1) monotonic_errors++;
       if (magnitude > largest) largest = magnitude;
 
@@ -248,11 +250,18 @@ module dayspike_model_tb;
   // Sequence
   // ---------------------------------------------------------------------------
   string mode;
+  string dump_path;
   real   f0;
   real   f_excursion;
 
   initial begin
     if (!$value$plusargs("mode=%s", mode)) mode = "ramp";
+    // +dump=FILE writes Vdiff, sign, magnitude and count of every ramp sample
+    if ($value$plusargs("dump=%s", dump_path)) begin
+      dump_file = $fopen(dump_path, "w");
+      if (dump_file == 0) $fatal(1, "model: cannot write %s", dump_path);
+      $fdisplay(dump_file, "# vdiff_v sign magnitude count");
+    end
     wait (core.loaded);
     target = 13'(core.target_count);
 
@@ -286,6 +295,7 @@ module dayspike_model_tb;
       figure("excursion_mhz", (f0 - f_excursion) / 1.0e6);
     end else
       $fatal(1, "model: unknown mode %s", mode);
+    if (dump_file != 0) $fclose(dump_file);
     $finish;
   end
 
