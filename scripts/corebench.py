@@ -36,6 +36,10 @@ TRIM_LIMIT_HZ = 32e3
 SHORT_MEASURE_S = 1e-6
 FULL_MEASURE_S = 5e-6
 MAX_STEP = "0.4n"
+# The conversion's time points are bound by the maximum step, not by the
+# bridges' events (80,000 points in 30 us at 0.4 ns). Its trim and windows
+# share the step, so the 0.04% that 0.8 ns moves the ring cancels there.
+CONVERT_STEP = "0.8n"
 
 NOMINAL_COARSE = 16
 NOMINAL_FINE = 16
@@ -180,7 +184,7 @@ def code_pins(coarse, fine, vdd):
     return "".join(lines)
 
 
-def search_control(window, final_window, stop, vdd):
+def search_control(window, final_window, stop, vdd, step=MAX_STEP):
     """Coarse bits from the MSB with fine at 0, then the fine count, then the nearer of it and the next.
 
     The testbench must start at coarse 16 and fine 0, the first trial. The
@@ -194,7 +198,7 @@ def search_control(window, final_window, stop, vdd):
     stops = [end for _, end in times if end < choice] + ([choice] if stop > choice else [])
     target = f"{TARGET_HZ:.6g}"
     lines = [f"stop when time = {end:.6g}\n" for end in stops]
-    lines.append(f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}\n")
+    lines.append(f"tran {step} {stop:.6g} 0 {step}\n")
     lines.append("let coarse = 0\nlet fine = 0\n")
     steps = iter(times)
 
@@ -287,7 +291,8 @@ def run_ngspice(folder, name, text):
 
 def deck(env, title, body, control, header=None):
     header_text = header if header is not None else Path(env["header"]).read_text()
-    return (f"* {title}\n{header_text}\n.include {env['netlist']}\n{body}\n"
+    # KLU took 17% off a 30 us conversion run with the same time points.
+    return (f"* {title}\n{header_text}\n.include {env['netlist']}\n.options klu\n{body}\n"
             f".control\nset num_threads=1\noption nopage\n{control}\n.endc\n.end\n")
 
 
@@ -295,10 +300,10 @@ SEARCH_START = {"coarse": 16, "fine": 0}
 SEARCH_SAVE = f"save v(ring_clk) v({CM_SENSE_NODE}) v({CM_REF_NODE})"
 
 
-def run_trim(env, window, temp=None):
+def run_trim(env, window, temp=None, step=MAX_STEP):
     header = header_at(env, temp) if temp is not None else None
     body = testbench(static_inputs(), **SEARCH_START)
-    search = search_control(window, FULL_MEASURE_S, 0.0, env["vdd"])
+    search = search_control(window, FULL_MEASURE_S, 0.0, env["vdd"], step)
     text = deck(env, "trim search", body, f"{SEARCH_SAVE}\n{search}", header)
     rows = parse_steps(run_ngspice(env["dir"], "trim_search", text))
     coarse, fine, freq = choose_trim(rows)
@@ -762,9 +767,9 @@ def run_convert(env, windows, name="convert", code=None):
     body += cosim_logic(env["vdd"])
     stop = captures[-1] + READ_DELAY_S + 0.1e-6
     if code is None:
-        run = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"]) + "resume\n"
+        run = search_control(SHORT_MEASURE_S, FULL_MEASURE_S, stop, env["vdd"], CONVERT_STEP) + "resume\n"
     else:
-        run = f"tran {MAX_STEP} {stop:.6g} 0 {MAX_STEP}\n"
+        run = f"tran {CONVERT_STEP} {stop:.6g} 0 {CONVERT_STEP}\n"
     reads = [("first", captures[0] + READ_DELAY_S), ("before", captures[1] - 0.2e-6)]
     reads += [(f"window{index}", capture + READ_DELAY_S) for index, capture in enumerate(captures[1:])]
     measures = "\n".join(f"meas tran {label}_{bit} find v({bit}) at={at:.6g}"
@@ -819,7 +824,9 @@ def bench_spike_record(env):
 
 def bench_convert_drift(env):
     """Conversion at the corner's temperature with the code that the search finds at 27 C."""
-    coarse, fine, freq, rows = run_trim(env, SHORT_MEASURE_S, temp=TRIM_TEMP_C)
+    # The search takes the conversion's step, so that its code is the one
+    # the conversion would find at 27 C.
+    coarse, fine, freq, rows = run_trim(env, SHORT_MEASURE_S, temp=TRIM_TEMP_C, step=CONVERT_STEP)
     print_trim(coarse, fine, freq, rows)
     print_figure("convert_temp_c", env["temp"])
     print_figure("code_errors", run_convert(env, CONVERT_WINDOWS, code=(coarse, fine)))
