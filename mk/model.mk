@@ -22,3 +22,14 @@ $(MODEL_VERILATOR): $(MODEL_SOURCES)
 $(MODEL_ICARUS): $(MODEL_SOURCES)
 	@mkdir -p $(MODEL_BUILD)
 	$(LOGIC_IVERILOG) -g2012 -s dayspike_model_tb -o $@ $(MODEL_SOURCES)
+
+# The model's slow ramps at tt from its own parameter table, with the
+# transfer plot. It needs make build first, for the drawn cells.
+model-ramp:
+	@mkdir -p $(MODEL_BUILD)/ramp_tt
+	signoff sim signoff/dayspike_adc.toml model --corner tt --samples 0 -j 1 \
+	  --out $(MODEL_BUILD)/ramp_tt/run > $(MODEL_BUILD)/ramp_tt/run.log 2>&1 || \
+	  { tail -n 20 $(MODEL_BUILD)/ramp_tt/run.log; exit 1; }
+	@grep -E '^model tt' $(MODEL_BUILD)/ramp_tt/run.log
+	python3 scripts/datasheet.py transfer $(MODEL_BUILD)/ramp_tt/run/spec \
+	  --revision $$(git rev-parse --short HEAD 2>/dev/null || echo unknown) -o $(MODEL_BUILD)/ramp_tt/transfer.png

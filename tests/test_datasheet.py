@@ -1,0 +1,64 @@
+# ===========================================================================
+# test_datasheet.py  Results table and plot inputs of the datasheet
+# ===========================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import datasheet  # noqa: E402
+
+VALUES = """row,where,value,unit,netlist
+function_typical,tt,0.0,codes,schematic
+excursion,ss_cold vdd=1.8,2.4377,MHz,schematic
+ramp_codes,ff_hot vdd=1.8,,codes,schematic
+"""
+
+
+def test_values_table_keeps_every_row_with_its_source(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    text = datasheet.values_table(path, "abc1234")
+    assert "revision abc1234" in text
+    assert text.count("   * - ") == 4
+    assert "     - 2.4377\n     - MHz\n     - extracted core" in text
+    assert "     - not measured" in text
+    assert "model, table from the extracted core" in text
+
+
+def test_values_table_rejects_an_unknown_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + "mystery,tt,1,x,schematic\n")
+    with pytest.raises(ValueError, match="mystery"):
+        datasheet.values_table(path, "abc1234")
+
+
+def test_values_table_rejects_another_file(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("name,figure\nx,1\n")
+    with pytest.raises(ValueError):
+        datasheet.values_table(path, "abc1234")
+
+
+def test_curve_points_sorted_and_signed():
+    values = {"f_m400mv_mhz": 60.9, "f_p000mv_mhz": 64.0, "f_p008mv_mhz": 63.99,
+              "f_p400mv_mhz": 61.0, "f_m008mv_mhz": 63.98, "excursion_mhz": 3.0}
+    assert datasheet.curve_points(values) == [(-400, 60.9), (-8, 63.98), (0, 64.0), (8, 63.99), (400, 61.0)]
+
+
+def test_dump_gives_signed_codes(tmp_path):
+    path = tmp_path / "ramp.txt"
+    path.write_text("# vdiff_v sign magnitude count\n1.0e-2 0 3 3997\n-2.0e-2 1 5 3995\n")
+    assert datasheet.read_dump(path) == [(0.01, 3, 3997), (-0.02, -5, 3995)]
+
+
+def test_garbled_dump_fails(tmp_path):
+    path = tmp_path / "ramp.txt"
+    path.write_text("1.0e-2 0 3\n")
+    with pytest.raises(ValueError):
+        datasheet.read_dump(path)
+    path.write_text("# header only\n")
+    with pytest.raises(ValueError):
+        datasheet.read_dump(path)
