@@ -158,8 +158,21 @@ module dayspike_core_model #(
                + fine_step * (fine_count - table_fine);
   endfunction
 
+  // The law is looked up again only when the input or the code moves,
+  // because the lookup costs most of a run in Icarus.
+  real         last_vdiff  = 0.0;
+  logic [4:0]  last_coarse = '0;
+  logic [31:0] last_fine   = '0;
+  real         last_hertz  = 0.0;
+
   function automatic real frequency();
-    return law(vdiff) * trim_factor(coarse, fine);
+    if (last_hertz == 0.0 || vdiff != last_vdiff || coarse != last_coarse || fine != last_fine) begin
+      last_vdiff  = vdiff;
+      last_coarse = coarse;
+      last_fine   = fine;
+      last_hertz  = law(vdiff) * trim_factor(coarse, fine);
+    end
+    return last_hertz;
   endfunction
 
   // ---------------------------------------------------------------------------
