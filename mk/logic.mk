@@ -20,7 +20,7 @@ LOGIC_GATES     := $(LOGIC_BUILD)/dayspike_logic_gates.v
 LOGIC_CELLS     := $(LOGIC_BUILD)/dayspike_logic_cells.spice
 LOGIC_COSIM_VVP := $(LOGIC_BUILD)/dayspike_cosim.vvp
 
-.PHONY: logic-synth logic-test logic-cosim logic-cells-smoke
+.PHONY: logic-synth logic-test logic-cosim logic-cells-smoke logic-bench
 
 # ===========================================================================
 # Synthesis
@@ -77,3 +77,11 @@ logic-cells-smoke: $(LOGIC_CELLS)
 	  -e 's|@NETLIST@|$(abspath $(LOGIC_CELLS))|' tests/logic/cells_smoke.sp > $(LOGIC_BUILD)/cells_smoke.sp
 	cd $(LOGIC_BUILD) && $(LOGIC_NGSPICE) -b cells_smoke.sp > cells_smoke.log 2>&1
 	@grep -E "^(count_last|code_last|valid_last) " $(LOGIC_BUILD)/cells_smoke.log
+
+# ===========================================================================
+# Logic testbench around the core model and reset test
+# ===========================================================================
+
+# About a minute on one core, most of it in the model's ring.
+logic-bench:
+	python3 scripts/logicbench.py --out $(LOGIC_BUILD)/bench
