@@ -166,7 +166,7 @@ module dayspike_core_model #(
   real         last_hertz  = 0.0;
 
   function automatic real frequency();
-    if (last_hertz == 0.0 || vdiff != last_vdiff || coarse != last_coarse || fine != last_fine) begin
+    if (last_hertz == 0.0 || vdiff != last_vdiff || coarse !== last_coarse || fine !== last_fine) begin
       last_vdiff  = vdiff;
       last_coarse = coarse;
       last_fine   = fine;

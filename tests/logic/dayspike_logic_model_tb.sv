@@ -370,11 +370,14 @@ module dayspike_logic_model_tb;
     zero_hertz = (target_hertz() + offset_hz) / factor;
     for (int index = 0; index < core.points; index++)
       core.table_hertz[index] = base_hertz[index] * zero_hertz / base_hertz[core.zero_index()];
+    // the model keeps its last frequency until the input or the code moves
+    core.last_hertz = 0.0;
   endtask
 
   task automatic restore_table();
     for (int index = 0; index < core.points; index++)
       core.table_hertz[index] = base_hertz[index];
+    core.last_hertz = 0.0;
   endtask
 
   // ---------------------------------------------------------------------------
