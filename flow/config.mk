@@ -1,0 +1,56 @@
+# ===========================================================================
+# config.mk  Stock OpenROAD flow settings for dayspike_digital
+# ===========================================================================
+
+DAYSPIKE_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
+PDK_ROOT      ?= /opt/pdk
+KIT_LIB_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+TRIM_RTL      ?= $(DAYSPIKE_ROOT)/rtl/dayspike_trim.sv
+
+# ---------------------------------------------------------------------------
+# Design
+# ---------------------------------------------------------------------------
+export DESIGN_NAME        = dayspike_digital
+export DESIGN_NICKNAME    = dayspike_digital
+export PLATFORM           = sky130hd
+
+export VERILOG_FILES      = $(DAYSPIKE_ROOT)/rtl/dayspike_digital.sv \
+                            $(DAYSPIKE_ROOT)/rtl/dayspike_logic.sv \
+                            $(TRIM_RTL)
+export SDC_FILE           = $(DAYSPIKE_ROOT)/flow/constraint.sdc
+export DAYSPIKE_SDC       = $(SDC_FILE)
+export SYNTH_HDL_FRONTEND = slang
+
+# The kit's adder map turns every sum into a ripple chain of fa_1 cells,
+# about 0.9 ns a bit at the slow corner. Without the early ABC pass the
+# chains are not rebuilt and the adders keep their Kogge-Stone carry.
+export SYNTH_ARGS         = -noabc
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+# The stock flow repairs one corner unless it is given both.
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ---------------------------------------------------------------------------
+# Floorplan, placement and repair
+# ---------------------------------------------------------------------------
+export CORE_UTILIZATION   = 40
+export PLACE_DENSITY      = 0.60
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT    = 100
+
+# The tie cell beside some cells breaks npc.2, so it is padded before every
+# legalisation.
+export PRE_DETAIL_PLACE_TCL              = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
+export PRE_CTS_TCL                       = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL              = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
+
+# write_ref_sdc.tcl, at the end of global routing, creates the clock again
+# without its waveform, which would time routing and the final report with a
+# 6.25 ns high phase. The constraints are read again after it.
+export POST_GLOBAL_ROUTE_TCL             = $(DAYSPIKE_ROOT)/flow/restore_clock.tcl

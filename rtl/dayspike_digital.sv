@@ -1,0 +1,58 @@
+// ===========================================================================
+// dayspike_digital.sv  Conversion logic and trim search block
+// ===========================================================================
+
+`timescale 1ns / 1ps
+
+module dayspike_digital (
+  input  logic        ring_clk,
+  input  logic        rst_n,
+  input  logic        sample,
+  input  logic        sign,
+  input  logic [12:0] target,
+  input  logic        start,
+  input  logic        load,
+  input  logic [4:0]  coarse_in,
+  input  logic [5:0]  fine_in,
+  output logic [7:0]  code,
+  output logic [4:0]  coarse,
+  output logic [31:0] fine,
+  output logic        busy,
+  output logic        done,
+  output logic        fail,
+  output logic [9:0]  error
+);
+
+  logic [12:0] count;
+  logic        valid;
+
+  dayspike_logic logic_core (
+    .ring_clk (ring_clk),
+    .rst_n    (rst_n),
+    .sample   (sample),
+    .sign     (sign),
+    .target   (target),
+    .code     (code),
+    .count    (count),
+    .valid    (valid)
+  );
+
+  dayspike_trim trim (
+    .ring_clk  (ring_clk),
+    .rst_n     (rst_n),
+    .start     (start),
+    .load      (load),
+    .coarse_in (coarse_in),
+    .fine_in   (fine_in),
+    .target    (target),
+    .count     (count),
+    .valid     (valid),
+    .coarse    (coarse),
+    .fine      (fine),
+    .busy      (busy),
+    .done      (done),
+    .fail      (fail),
+    .error     (error)
+  );
+
+endmodule
