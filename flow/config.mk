@@ -5,7 +5,6 @@
 DAYSPIKE_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 PDK_ROOT      ?= /opt/pdk
 KIT_LIB_DIR   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-TRIM_RTL      ?= $(DAYSPIKE_ROOT)/rtl/dayspike_trim.sv
 
 # ---------------------------------------------------------------------------
 # Design
@@ -16,14 +15,15 @@ export PLATFORM           = sky130hd
 
 export VERILOG_FILES      = $(DAYSPIKE_ROOT)/rtl/dayspike_digital.sv \
                             $(DAYSPIKE_ROOT)/rtl/dayspike_logic.sv \
-                            $(TRIM_RTL)
+                            $(DAYSPIKE_ROOT)/rtl/dayspike_trim.sv
 export SDC_FILE           = $(DAYSPIKE_ROOT)/flow/constraint.sdc
 export DAYSPIKE_SDC       = $(SDC_FILE)
 export SYNTH_HDL_FRONTEND = slang
 
-# The kit's adder map turns every sum into a ripple chain of fa_1 cells,
-# about 0.9 ns a bit at the slow corner. Without the early ABC pass the
-# chains are not rebuilt and the adders keep their Kogge-Stone carry.
+# After the early ABC pass the kit's adder map builds the sums as ripple
+# chains of fa_1, about 0.9 ns a bit at the slow corner, which the 13-bit
+# difference can't afford in its 5.2 ns. Without that pass only a few full
+# adders are left.
 export SYNTH_ARGS         = -noabc
 
 # ---------------------------------------------------------------------------
@@ -45,12 +45,11 @@ export TNS_END_PERCENT    = 100
 
 # The tie cell beside some cells breaks npc.2, so it is padded before every
 # legalisation.
-export PRE_DETAIL_PLACE_TCL              = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
-export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
-export PRE_CTS_TCL                       = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
-export PRE_GLOBAL_ROUTE_TCL              = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
+export PRE_DETAIL_PLACE_TCL  = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
+export PRE_CTS_TCL           = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL  = $(DAYSPIKE_ROOT)/flow/tie_padding.tcl
 
 # write_ref_sdc.tcl, at the end of global routing, creates the clock again
 # without its waveform, which would time routing and the final report with a
 # 6.25 ns high phase. The constraints are read again after it.
-export POST_GLOBAL_ROUTE_TCL             = $(DAYSPIKE_ROOT)/flow/restore_clock.tcl
+export POST_GLOBAL_ROUTE_TCL = $(DAYSPIKE_ROOT)/flow/restore_clock.tcl

@@ -32,18 +32,21 @@ set_load 0.01 [all_outputs]
 set_input_delay 0.0 -clock ring_clk $asynchronous
 set_input_delay 0.0 -clock ring_clk $static
 
-# These inputs enter two-flop synchronizers (rst_n only releases through
-# one). They keep a bound of one period and have no hold check.
+# Asynchronous inputs
+# Each is taken in by a two-flop synchronizer, so one period bounds it.
 set_max_delay $period -ignore_clock_latency -from $asynchronous
+# A synchronizer's first stage has no hold requirement.
 set_false_path -hold -from $asynchronous
 
-# target is written before a conversion starts, and coarse_in and fine_in are
-# held while load passes its synchronizer. They keep the same bound.
+# Static inputs
+# Written before a conversion or held across load, so one period bounds them.
 set_max_delay $period -ignore_clock_latency -from $static
+# Held inputs have no hold requirement.
 set_false_path -hold -from $static
 
+# Outputs
 # The system reads code on the falling edge of sample and the trim results
-# after done, both apart from the ring, and coarse and fine set analog
-# switches. A modest budget against the ring edge keeps the paths short.
+# after done, and coarse and fine set analog switches, all apart from the
+# ring. A modest budget against the ring edge keeps the paths short.
 set_output_delay -max 2.0 -clock ring_clk [all_outputs]
 set_output_delay -min 0.0 -clock ring_clk [all_outputs]

@@ -2,9 +2,7 @@
 # ===========================================================================
 # flow.py  Stock OpenROAD flow of dayspike_digital
 # ===========================================================================
-"""Runs the kit's stock OpenROAD flow on dayspike_digital, then times the
-final layout one corner at a time and counts routing DRC and antenna
-violations. Prints its figures as 'name = value'."""
+"""Routing violations and corner slacks of dayspike_digital after the stock flow."""
 
 import argparse
 import os
@@ -23,7 +21,7 @@ TIMING_TCL = FLOW_DIR / "corner_timing.tcl"
 DEFAULT_OUT = ROOT / "build" / "flow"
 
 CORNERS = ("slow", "fast")
-# One core, because four workers share the machine.
+# One core, so that the bench shares the machine with other runs.
 NUM_CORES = 1
 
 

@@ -158,6 +158,7 @@ any row stands in `signoff/pending`, the verdict is `SIGNOFF OPEN`.
 | circuits/ | one hand-written SPICE subcircuit a block, and dayspike_core |
 | layout/ | draw_core.py, the klayout.db script that draws vco_ring, restorer_stage and cm_loop |
 | rtl/ | dayspike_logic in SystemVerilog and its co-simulation wrapper |
+| flow/ | settings, constraints and corner timing of dayspike_digital for the stock OpenROAD flow |
 | benches/ | ngspice testbenches, the drawn cells' own benches under benches/cells, and block benches under benches/blocks |
 | scripts/ | bench driver, measurement code, synthesis and netlist scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
