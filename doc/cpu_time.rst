@@ -67,7 +67,7 @@ were not timed again, so their figures are the first build's estimates.
    * - flow
      - no simulation, the stock flow of dayspike_digital to detailed routing and its timing at two corners
      - 8 min
-     - 310 s on one core (signoff sim at revision 744addc), of which detailed routing 186 s and global routing with its repair 80 s
+     - 310 s on one core (signoff sim at revision 744addc), of which detailed routing took 182 s and global routing with its repair 78 s of wall time
 
 Until revision c2336f4 the trim bench timed every step over 5 us, a 69 us
 transient of about 750 s (745 to 773 s at the three corners on the
