@@ -53,6 +53,8 @@ module dayspike_trim (
     else        {reset_n, reset_meta_n} <= {reset_meta_n, 1'b1};
 
   // Request synchronizers and edge detectors
+  // These flops reset to 1, so a request already high when reset is
+  // released is not taken as a rising edge.
   logic [2:0] start_sync;
   logic [2:0] load_sync;
   logic       start_pulse;
@@ -60,8 +62,8 @@ module dayspike_trim (
 
   always_ff @(posedge ring_clk or negedge reset_n)
     if (!reset_n) begin
-      start_sync <= '0;
-      load_sync  <= '0;
+      start_sync <= '1;
+      load_sync  <= '1;
     end else begin
       start_sync <= {start_sync[1:0], start};
       load_sync  <= {load_sync[1:0], load};
