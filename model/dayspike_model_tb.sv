@@ -81,14 +81,21 @@ module dayspike_model_tb;
   // ---------------------------------------------------------------------------
   // Input ramp
   // ---------------------------------------------------------------------------
-  // The input follows the ramp at every ring edge, which is where the
-  // model reads it.
-  real ramp_slope = 0.0;
-  real ramp_start = 0.0;
-  real ramp_base  = 0.0;
+  // The input follows the ramp in steps of 100 ns, a few microvolts, taken
+  // at ring edges where the model reads it. Between steps the model keeps
+  // its last frequency, which saves most of an Icarus run.
+  localparam real RAMP_UPDATE_NS = 100.0;
+
+  real ramp_slope  = 0.0;
+  real ramp_start  = 0.0;
+  real ramp_base   = 0.0;
+  real ramp_update = 0.0;
 
   always @(ring_clk)
-    if (ramp_slope != 0.0) vdiff = ramp_base + ramp_slope * ($realtime - ramp_start);
+    if (ramp_slope != 0.0 && $realtime - ramp_update >= RAMP_UPDATE_NS) begin
+      ramp_update = $realtime;
+      vdiff       = ramp_base + ramp_slope * ($realtime - ramp_start);
+    end
 
   task automatic hold_input(input real volts);
     ramp_slope = 0.0;
@@ -96,10 +103,11 @@ module dayspike_model_tb;
   endtask
 
   task automatic start_ramp(input real direction);
-    ramp_base  = 0.0;
-    ramp_start = $realtime;
-    ramp_slope = direction * RAMP_STEP_V / WINDOW_NS;
-    vdiff      = 0.0;
+    ramp_base   = 0.0;
+    ramp_start  = $realtime;
+    ramp_update = $realtime;
+    ramp_slope  = direction * RAMP_STEP_V / WINDOW_NS;
+    vdiff       = 0.0;
   endtask
 
   // ---------------------------------------------------------------------------
