@@ -15,6 +15,8 @@ module dayspike_digital (
   input  logic [4:0]  coarse_in,
   input  logic [5:0]  fine_in,
   output logic [7:0]  code,
+  output logic [12:0] count,
+  output logic        valid,
   output logic [4:0]  coarse,
   output logic [31:0] fine,
   output logic        busy,
@@ -22,9 +24,6 @@ module dayspike_digital (
   output logic        fail,
   output logic [9:0]  error
 );
-
-  logic [12:0] count;
-  logic        valid;
 
   dayspike_logic logic_core (
     .ring_clk (ring_clk),
