@@ -159,7 +159,9 @@ trim-settling: build
 # ---------------------------------------------------------------------------
 # Each is one or two runs of convert with the logic in d_cosim, about an
 # hour of CPU each, all started at once. The R4 runs apply a deliberate test
-# bug to a copy of the sources and must count code errors.
+# bug to a copy of the sources and must count code errors. The copy lies
+# inside this work tree, where git apply would skip its paths, so patch
+# applies it.
 DRIFT_CORNERS := tt_cold tt_hot
 R4_PATCHES    := vin_varactors_on_vip trim_forced_coarse0
 
@@ -190,7 +192,7 @@ r4-runs:
 	  folder=$(CURDIR)/$(BUILD)/records/r4_$$patch; \
 	  rm -rf $$folder; mkdir -p $$folder/tree; \
 	  git ls-files -z | rsync -a --from0 --files-from=- ./ $$folder/tree/; \
-	  ( cd $$folder/tree && git apply --unsafe-paths $(CURDIR)/tests/faults/$$patch.patch && \
+	  ( cd $$folder/tree && patch -p1 --batch --forward < $(CURDIR)/tests/faults/$$patch.patch > $$folder/patch.log 2>&1 && \
 	    $(MAKE) build > $$folder/build.log 2>&1 && \
 	    signoff sim signoff/dayspike_adc.toml convert --corner tt --samples 0 -j 1 \
 	      --out $$folder/run > $$folder/convert.log 2>&1 ) & \
