@@ -165,13 +165,18 @@ trim-settling: build
 DRIFT_CORNERS := tt_cold tt_hot
 R4_PATCHES    := vin_varactors_on_vip trim_forced_coarse0
 
+# signoff sim's summary line is cut short, so each record is read from its
+# run folder's command.log.
+RECORD_FIGURES := '^(trim_coarse|trim_fine|trim_f0_mhz|convert_temp_c|window[0-9]_[a-z_]+|first_valid|code_errors|cpu_s) = '
+
 spike-record: build
 	@mkdir -p $(BUILD)/records
 	@signoff sim $(RECORDS) spike_record --corner tt --samples 0 -j 1 \
 	  --out $(BUILD)/records/spike_record > $(BUILD)/records/spike_record.log 2>&1; \
-	grep -q -E "^spike_record tt: .*code_errors=" $(BUILD)/records/spike_record.log || \
-	  { echo "spike-record: no code_errors, see $(BUILD)/records/spike_record.log"; exit 1; }
-	@grep -h -E '^spike_record tt: ' $(BUILD)/records/spike_record.log
+	log=$(BUILD)/records/spike_record/spec/spike_record/tt/command.log; \
+	grep -q -E '^code_errors = ' $$log 2>/dev/null || \
+	  { echo "spike-record: no code_errors, see $(BUILD)/records/spike_record.log"; exit 1; }; \
+	grep -E $(RECORD_FIGURES) $$log
 
 drift-convert: build
 	@mkdir -p $(BUILD)/records
@@ -181,10 +186,11 @@ drift-convert: build
 	  sleep 10; \
 	done; wait
 	@for corner in $(DRIFT_CORNERS); do \
-	  grep -q -E "^convert_drift $$corner: .*code_errors=" $(BUILD)/records/drift_$$corner.log || \
+	  log=$(BUILD)/records/drift_$$corner/spec/convert_drift/$$corner/command.log; \
+	  grep -q -E '^code_errors = ' $$log 2>/dev/null || \
 	    { echo "drift-convert: no code_errors at $$corner, see $(BUILD)/records/drift_$$corner.log"; exit 1; }; \
+	  echo "drift-convert at $$corner:"; grep -E $(RECORD_FIGURES) $$log; \
 	done
-	@grep -h -E '^convert_drift [a-z_]+: ' $(BUILD)/records/drift_*.log
 
 r4-runs:
 	@mkdir -p $(BUILD)/records
@@ -198,11 +204,11 @@ r4-runs:
 	      --out $$folder/run > $$folder/convert.log 2>&1 ) & \
 	done; wait
 	@status=0; for patch in $(R4_PATCHES); do \
-	  log=$(BUILD)/records/r4_$$patch/convert.log; \
-	  errors=$$(grep -h -o -E '^convert tt: .*code_errors=[0-9.]+' $$log | sed 's/.*code_errors=//'); \
-	  if [ -z "$$errors" ]; then echo "r4-runs: $$patch printed no code_errors, see $$log"; status=1; \
+	  log=$(BUILD)/records/r4_$$patch/run/spec/convert/tt/command.log; \
+	  errors=$$(grep -h -E '^code_errors = ' $$log 2>/dev/null | sed 's/.* = //'); \
+	  if [ -z "$$errors" ]; then echo "r4-runs: $$patch printed no code_errors, see $(BUILD)/records/r4_$$patch"; status=1; \
 	  elif [ "$$errors" = 0 ]; then echo "r4-runs: $$patch converted with 0 code errors, so convert missed it"; status=1; \
-	  else echo "r4-runs: $$patch: convert counted $$errors code errors"; fi; \
+	  else echo "r4-runs: $$patch: convert counted $$errors code errors"; grep -E $(RECORD_FIGURES) $$log; fi; \
 	done; exit $$status
 
 clean:
