@@ -91,9 +91,10 @@ def table_sources(inputs, stop):
 
 
 # The table is timed on n1 where it falls through cm_sense, as the settling
-# bench times it. ring_clk's interpolated edges scattered by 60 ps rms in the
-# table run at tt, which moved single 1 us windows by up to 300 ppm, or a
-# code near zero. n1's edges scattered by 1 to 5 ps there.
+# bench times it. In a table run at tt, ring_clk's edges lay 40 to 70 ps rms
+# off a straight line through each window and n1's 1 to 5 ps, and the two
+# read the same window up to 180 ppm (0.7 code) apart, which would bend the
+# table near zero.
 TIMING_SAVE = ["ring_clk", "xcore.n1", "xcore.cm_sense"]
 
 

@@ -3,14 +3,22 @@
 # ===========================================================================
 import re
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
 import modelbench  # noqa: E402
 from corebench import BenchError  # noqa: E402
+
+IVERILOG = "/usr/local/bin/iverilog"
+VVP = "/usr/local/bin/vvp"
+VERILATOR_MODEL = ROOT / "build" / "model" / "verilator" / "Vdayspike_model_tb"
+EDGE_V = 0.0314
 
 
 # ---------------------------------------------------------------------------
@@ -76,6 +84,36 @@ def test_sources_hold_each_point_through_its_window():
             minus = pwl_level(text, "vsourcen", probe)
             assert plus - minus == pytest.approx(window.vdiff, abs=1e-9)
             assert (plus + minus) / 2 == pytest.approx(0.9, abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Timing on n1
+# ---------------------------------------------------------------------------
+def ring_waves(clock_divide=1):
+    """ring_clk, n1 and cm_sense of a ring at 60 MHz that steps to 62 MHz at 2 us."""
+    time = np.arange(0.0, 4e-6, 0.1e-9)
+    hertz = np.where(time < 2e-6, 60e6, 62e6)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(hertz[:-1] * np.diff(time))))
+    n1 = 0.5 + 0.4 * np.cos(phase)
+    clock = 1.8 * (np.sin((phase - 1.0) / clock_divide) > 0)
+    return time, np.vstack([clock, n1, np.full_like(time, 0.45)])
+
+
+def test_windows_are_timed_on_n1():
+    windows = [modelbench.Window("slow", 0.0, 16, 16, 0.5e-6, 1.5e-6),
+               modelbench.Window("fast", 0.0, 16, 16, 2.5e-6, 3.5e-6)]
+    time, values = ring_waves()
+    edges = modelbench.ring_edges(time, values, 1.8, windows)
+    frequencies = modelbench.window_frequencies(edges, windows)
+    assert frequencies["slow"] == pytest.approx(60e6, rel=1e-5)
+    assert frequencies["fast"] == pytest.approx(62e6, rel=1e-5)
+
+
+def test_ring_clk_that_loses_periods_fails():
+    windows = [modelbench.Window("slow", 0.0, 16, 16, 0.5e-6, 1.5e-6)]
+    time, values = ring_waves(clock_divide=2)
+    with pytest.raises(BenchError):
+        modelbench.ring_edges(time, values, 1.8, windows)
 
 
 # ---------------------------------------------------------------------------
@@ -240,3 +278,34 @@ def test_excursion_error():
     assert modelbench.excursion_error_pct(2.9, 3.0) == pytest.approx(-3.3333, rel=1e-4)
     with pytest.raises(BenchError):
         modelbench.excursion_error_pct(3.0, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Written file read by the model
+# ---------------------------------------------------------------------------
+def square_law_file(tmp_path):
+    """A square law that falls one code at 31.4 mV, written by the bench's own writer."""
+    gain = 16e3 / EDGE_V ** 2
+    table = {vdiff: 64e6 - gain * vdiff * vdiff for vdiff in modelbench.TABLE_POINTS}
+    path = tmp_path / "model_params.txt"
+    path.write_text(modelbench.params_text("tt", 0.015, 0.0006, 1e-5, table))
+    return path
+
+
+def test_written_file_gives_the_law_edge_in_icarus(tmp_path):
+    image = tmp_path / "law_edge.vvp"
+    subprocess.run([IVERILOG, "-g2012", "-o", str(image), str(ROOT / "model" / "dayspike_core_model.sv"),
+                    str(ROOT / "tests" / "model" / "law_edge_tb.sv")], check=True)
+    result = subprocess.run([VVP, "-n", str(image), f"+params={square_law_file(tmp_path)}"],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    edges = dict(re.findall(r"(?m)^(edge_\w+_mv) = (\S+)$", result.stdout))
+    for name in ("edge_pos_mv", "edge_neg_mv"):
+        assert float(edges[name]) == pytest.approx(EDGE_V * 1000, rel=0.02)
+
+
+def test_written_file_gives_the_excursion_in_verilator(tmp_path):
+    assert VERILATOR_MODEL.exists(), f"{VERILATOR_MODEL} is missing: run make model"
+    figures = modelbench.run_model(square_law_file(tmp_path), "excursion", tmp_path, VERILATOR_MODEL)
+    assert figures["f0_mhz"] == pytest.approx(64.0, abs=0.032)
+    assert figures["excursion_mhz"] == pytest.approx(16e3 / EDGE_V ** 2 * 0.4 ** 2 / 1e6, rel=0.01)
