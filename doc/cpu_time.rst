@@ -52,6 +52,14 @@ were not timed again, so their figures are the first build's estimates.
      - 31.5 us core, the short search and 1 us at the code it finds, 0.2 us logic on cells
      - 3 min
      - 198 s on the schematic and 244 s extracted (3e6c6dc) with 3 us at code 16/16, 585 s extracted with the search (878d0ae, signoff sim at tt)
+   * - model
+     - 44 us table at code 16/16 and a short comparator deck, then the model's ramp
+     - 5 min
+     - 409 s at tt, 432 s at ss_cold, 489 s at ff_hot, extracted with KLU (675fcc5, signoff sim, one run at a time)
+   * - model_core
+     - the model bench's 44 us table, then 33 us: the short search and two points
+     - 9 min
+     - 694 s at tt, 766 s at ss_cold, 725 s at ff_hot, extracted with KLU (675fcc5, signoff sim, one run at a time)
    * - comparator (one sample)
      - short
      - 10 s
