@@ -40,7 +40,7 @@ def test_windows_follow_each_other_and_the_inputs_step_by_52mv_at_most():
     for before, after in zip(windows, windows[1:]):
         assert after.begin - before.end >= modelbench.TABLE_SETTLE_S - 1e-12
     for window in windows:
-        assert window.end - window.begin == pytest.approx(1e-6)
+        assert window.end - window.begin == pytest.approx(0.5e-6)
     assert stop == pytest.approx(windows[-1].end)
     levels = [vdiff for _, vdiff in inputs]
     assert max(abs(b - a) for a, b in zip(levels, levels[1:])) <= 0.052 + 1e-12
