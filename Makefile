@@ -41,8 +41,17 @@ extracted: layout
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# The drawn cells' configurations are short, so they run beside the core's,
+# whose convert and trim runs set the wall time. Each report is printed
+# whole when its run ends.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
 signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+signoff-%:
+	@signoff run signoff/$*.toml > $(BUILD)/signoff_$*.log 2>&1; status=$$?; \
+	cat $(BUILD)/signoff_$*.log; exit $$status
 
 check: signoff test
 
