@@ -47,19 +47,19 @@ were not timed again, so their figures are the first build's estimates.
    * - convert
      - 219.6 us, the short search and four windows, one transient with the logic
      - 45 min
-     - 2029 to 2336 s on the schematic, 2434 to 2753 s extracted (3e6c6dc)
+     - 2029 to 2336 s on the schematic, 2434 to 2753 s extracted (3e6c6dc), 1433 to 1484 s extracted at a 0.8 ns step with KLU (a914321, signoff sim at each corner)
    * - power
      - 31.5 us core, the short search and 1 us at the code it finds, 0.2 us logic on cells
      - 3 min
      - 198 s on the schematic and 244 s extracted (3e6c6dc) with 3 us at code 16/16, 585 s extracted with the search (878d0ae, signoff sim at tt)
    * - model
-     - 44 us table at code 16/16 and a short comparator deck, then the model's ramp
+     - 28.5 us table at code 16/16 with 0.5 us windows and a short comparator deck, then the model's ramp
      - 5 min
-     - 409 s at tt, 432 s at ss_cold, 489 s at ff_hot, extracted with KLU (675fcc5, signoff sim, one run at a time)
+     - 250 to 266 s extracted with KLU (76228e5, signoff sim at each corner), 409 to 489 s with 1 us windows (675fcc5)
    * - model_core
-     - the model bench's 44 us table, then 33 us: the short search and two points
+     - the model bench's 28.5 us table, then 33 us: the short search and two points
      - 9 min
-     - 694 s at tt, 766 s at ss_cold, 725 s at ff_hot, extracted with KLU (675fcc5, signoff sim, one run at a time)
+     - 524 to 553 s extracted with KLU (76228e5, signoff sim at each corner), 694 to 766 s with 1 us windows (675fcc5)
    * - comparator (one sample)
      - short
      - 10 s
@@ -97,3 +97,16 @@ The command benches' cpu_s add up to 309 of the 349 minutes (convert 150,
 trim 84, vco_curve 47, trim_drift 15, power 11). A machine with 2 cores
 would need about 175 minutes, over CI's 120, which stands in
 signoff/pending.
+
+From revision a914321 every core deck uses KLU, and convert runs at a
+0.8 ns maximum step. A 30 us stretch of the conversion deck at tt had
+80,000 time points at 0.4 ns, about one every 0.375 ns, so the step was
+bound by the maximum step and not by the bridges' events, as the first
+build's measurements had suggested. The same stretch took 390 CPU s at
+0.4 ns, 325 s with KLU and 188 s with KLU at 0.8 ns (40,000 points). The
+conversion's trim search and its windows share the step, so the 0.04% that
+0.8 ns moves the ring cancels in the codes. At the three corners convert
+then read 0 code errors in 1,433 to 1,484 CPU s. The drift record's 27 C
+search runs at the same step. The trim, vco_curve, trim_drift, power and
+model benches stay at 0.4 ns, because their figures are absolute
+frequencies.

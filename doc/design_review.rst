@@ -43,7 +43,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - code_errors only compared two counts, so a ring with no law or no trim scored zero.
      - major
      - Known answers at 0 V, +0.3 V and -0.45 V after a trim found by the bench, valid low until the second capture, the comparator deciding mid-window.
-     - convert at every corner. The runs with the Vin varactors wired to vip and with trim forced to coarse 0 are not built yet (pending).
+     - convert at every corner. make r4-runs applies each test bug to a copy and runs convert at tt: the Vin varactors on vip read magnitude 0 at -0.45 V and the trim forced to coarse 0 read 127 at zero input, one code error each (doc/conversion_records.rst).
    * - R5
      - Fifty-five flops at the ring rate cost about 95 uW.
      - major
@@ -58,7 +58,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - The six-window spike record takes over 30 minutes of CPU.
      - major
      - The function rows read the three-window convert bench, and the spike record becomes a make target.
-     - The spike record target is not built yet (pending). CI prints its wall time.
+     - make spike-record, six windows at tt with 0 code errors in 2,918 CPU s (doc/conversion_records.rst). CI prints its wall time.
    * - R8
      - The zero-input count moved about one count per millivolt of input common-mode offset.
      - major
@@ -68,7 +68,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - A beta-multiplier bias moves the trimmed count by hundreds of counts over 0 to 70 C.
      - major
      - PTAT and CTAT currents mixed in bias_gen against the ring's own coefficient.
-     - trim_drift at tt, 0 and 70 C, with the code trimmed at 27 C. It read -36.7 counts at 0 C and +28.3 counts at 70 C, inside the design budget of 60 and outside the stretch row of 20.
+     - trim_drift at tt, 0 and 70 C, with the code trimmed at 27 C, read -33.0 and +27.3 counts (extracted, CI run of 5d46930), inside the design budget of 60 and outside the stretch row of 20. make drift-convert ran the conversion at 0 and 70 C with the 27 C code: zero input read magnitude 32 at 0 C, one code error, and 0 at 70 C (doc/conversion_records.rst).
    * - R10
      - A raised target pin asks for more than the trim range.
      - major
@@ -78,22 +78,22 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - One 62.5 us window is good only to one count, which spends the whole trim limit.
      - major
      - On transistors the trim times whole periods between interpolated crossings. On silicon the window with the code change is discarded and four windows are summed.
-     - tests/test_measure.py (known frequencies). The on-chip search is not built yet (pending).
+     - tests/test_measure.py (known frequencies). rtl/dayspike_trim.sv runs the four-window search on chip, and the logic bench lands it within +-32 kHz with the zero-input frequency at 0, +0.25, -0.5 and +0.75 of a count from the code and halfway between two fine codes, and reports fail when the target is out of reach.
    * - R12
      - With first-order shaping the zero code as the logic sees it is narrower than the curve's.
      - major
      - The comparator is designed for 12 mV at 3 sigma, and the model prints both widths.
-     - comparator with 20 samples. The model is not built yet (pending).
+     - comparator with 20 samples. The model bench prints zero_code_width_mv from the model's codes beside curve_zero_code_width_mv from its table at every corner.
    * - R13
      - A model table every 62.5 mV puts the zero code in one linear segment.
      - minor
      - Table points at 8, 16, 24, 32 and 48 mV, interpolated in Vdiff squared.
-     - vco_curve prints those points. The model is not built yet (pending).
+     - The model's table holds those points, and tests/test_model.py feeds the model an exact square law and finds its first code edge within 2% of 31.4 mV.
    * - R14
      - A comparator fired on the rising edge of sample can pair a window's count with the old sign.
      - major
      - The comparator is clocked by sample inverted and decides mid-window.
-     - convert alternates the sign between windows. The logic bench is not built yet (pending).
+     - convert alternates the sign between windows, and the logic bench moves the comparator's decision across eight phases of a ring period.
    * - R15
      - The first plan's runs need about 247 CPU minutes, over the CI aim.
      - minor
@@ -188,7 +188,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - The flow's clock misses the half-cycle paths of the falling-edge capture.
      - minor
      - The flow's clock will have a 5.2 ns high phase, and restorer_buffer holds 40 to 60% duty up to 76 MHz.
-     - startup prints clock_duty_pct at every corner, benches/blocks/restorer_duty.sp up to 76 MHz. The flow is not built yet (pending).
+     - startup prints clock_duty_pct at every corner, benches/blocks/restorer_duty.sp up to 76 MHz, and the flow bench times dayspike_digital with a 5.2 ns high phase at the slow and fast corners with a 5% derate.
    * - R34
      - A trim step timed from ``meas ... rise=1 td=`` took an instant before td that was no clock edge, so sample 3 at tt read coarse 23 fine 16 as 63.68 MHz instead of 64.42 MHz and ended 417.5 kHz high (CI run of 3e6c6dc).
      - blocker
@@ -223,7 +223,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - A planted fault aimed at a model bench that also trims and sweeps the whole core would rerun about 16 CPU minutes a corner and push CI past 60 minutes.
      - major
      - The model's agreement row reads model_core, a bench of its own, so the Vin-on-vip fault reruns only the short model bench. .ci/run prints its CPU minutes beside its wall time.
-     - .ci/run's wall and CPU time, doc/cpu_time.rst; the model benches are not built yet
+     - .ci/run's wall and CPU time, doc/cpu_time.rst. The model bench times its table over 0.5 us windows to stay short.
    * - C1
      - Reset released while sample is high makes the synchronizer's first 0 to 1 look like a rising edge, so a partial window becomes valid and reads a false full-scale code.
      - major

@@ -19,13 +19,13 @@ inputs are VDD/2 plus and minus Vdiff/2 through 1 kOhm and 2 pF, as in
 every core bench. The 27 points (0, +-8, +-16, +-24, +-32, +-48 mV and
 +-100 to +-450 mV every 50 mV) are held in rising order from -0.45 V, so no
 input step exceeds 52 mV. The first point waits out the 3 us start tail, and
-each later point settles for 0.3 us. Every point is then timed over a 1 us
-window.
+each later point settles for 0.3 us. Every point is then timed over a
+0.5 us window.
 
 At the zero point the code is stepped in place (stop, alter, resume), as
 the trim search steps it. The table below lists the four codes, each of
-which settles for 0.5 us before its 1 us window, and the run then returns
-to 16/16 for the next point. The run lasts 44 us.
+which settles for 0.5 us before its 0.5 us window, and the run then
+returns to 16/16 for the next point. The run lasts 28.5 us.
 
 .. list-table:: Code steps at zero input
    :header-rows: 1
@@ -60,7 +60,9 @@ to 180 ppm (0.7 code) apart. Timed on ring_clk, the points within 16 mV
 of zero came out up to 12 kHz apart where the square law moves them by
 1 to 5 kHz. Timed on n1, the first half of each window read within 32 ppm
 of the whole window at ff_hot, with no sign that followed the input steps,
-so the 0.3 us settling was kept.
+so the 0.3 us settling was kept and, from revision 76228e5, the windows
+were cut to 0.5 us, because the model's fault reruns this bench at every
+corner.
 
 A second, short deck is the comparator bench's own (benches/comparator.sp)
 without its line that turns mismatch on, so the offset is the nominal
@@ -122,9 +124,9 @@ was not reached, and that alone is passed over.
 
 The figures below are from ``signoff sim signoff/dayspike_adc.toml model``
 and ``model_core`` with ``--corner C -j 1`` at each locked corner and
-1.8 V, on the code of revision 675fcc5 (later revisions changed only
-comments and tests of the benches). Both benches measured the same table at
-each corner. The table figures come first.
+1.8 V, at revision 76228e5 with the 0.5 us windows, one run a corner of
+each bench. Both benches measured the same table at each corner. The table
+figures come first.
 
 .. list-table:: Table at coarse 16 fine 16, extracted core, 1.8 V
    :header-rows: 1
@@ -135,32 +137,32 @@ each corner. The table figures come first.
      - ff_hot
    * - f(-0.45 V) (MHz)
      - 57.1667
-     - 56.4308
-     - 62.8589
+     - 56.4310
+     - 62.8596
    * - f(0) (MHz)
-     - 60.7500
-     - 59.3282
-     - 67.7278
+     - 60.7505
+     - 59.3285
+     - 67.7305
    * - f(+0.45 V) (MHz)
-     - 57.1654
-     - 56.4301
-     - 62.8559
+     - 57.1632
+     - 56.4305
+     - 62.8564
    * - f(0) - f(+0.4 V) (MHz)
-     - 2.873
-     - 2.294
-     - 3.927
+     - 2.876
+     - 2.297
+     - 3.928
    * - Largest f(+V) - f(-V) (codes)
-     - 0.13 at 48 mV
-     - 0.10 at 400 mV
-     - 0.57 at 150 mV
+     - 0.42 at 350 mV
+     - 0.16 at 400 mV
+     - 0.44 at 250 mV
    * - Coarse step (%)
-     - 1.1748
-     - 1.2610
-     - 0.8950
+     - 1.1755
+     - 1.2615
+     - 0.8946
    * - Fine step (%)
      - 0.05022
-     - 0.05091
-     - 0.04059
+     - 0.05097
+     - 0.04035
    * - Comparator offset (mV)
      - -0.0015
      - -0.0015
@@ -184,18 +186,18 @@ corner. The model's figures follow.
      - 0
      - 0
      - 0
+   * - Model trim (coarse/fine), residual in counts
+     - 21/5, -1
+     - 22/22, 0
+     - 10/12, -0.75
    * - zero_code_width_mv (ramp)
-     - 39.43
-     - 30.02
-     - 33.06
+     - 9.69
+     - 32.77
+     - 9.97
    * - curve_zero_code_width_mv
-     - 28.33
-     - 32.49
-     - 25.50
-   * - Model trim (coarse/fine)
-     - 21/6
-     - 22/22
-     - 10/13
+     - 28.39
+     - 32.45
+     - 25.43
    * - Core trim by the short search
      - 21/6
      - 22/23
@@ -209,17 +211,25 @@ corner. The model's figures follow.
      - 2.4436
      - 3.7609
    * - Model excursion (MHz)
-     - 3.0272
-     - 2.4746
-     - 3.7117
+     - 3.0295
+     - 2.4777
+     - 3.7108
    * - excursion_error_pct
-     - -0.84
-     - +1.50
-     - -1.30
+     - -0.77
+     - +1.63
+     - -1.33
 
 The model scales the whole table by its trim factor, so its excursion
 grows in proportion to f(0). The core's grew 0.8% faster than that from
-code 16/16 to 21/6 at tt, and 1.5% slower from 16/16 to 22/23 at ss_cold.
+code 16/16 to 21/6 at tt, and 1.6% slower from 16/16 to 22/23 at ss_cold.
+
+The zero-code width that the ramp reads from the codes follows the trim's
+residual. With first-order shaping a ring one count below the target
+already averages magnitude 1 at zero input, so at tt, where the model's
+search left it one count low, the codes reach one code at 9.7 mV, and at
+ss_cold, where it landed on the target, at 32.8 mV beside the curve's
+32.5 mV. The curve's width, which the specification's ratio reads, does
+not depend on the trim.
 
 5. Planted fault
 ================
