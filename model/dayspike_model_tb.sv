@@ -21,11 +21,14 @@ module dayspike_model_tb;
   // ---------------------------------------------------------------------------
   // Macro
   // ---------------------------------------------------------------------------
-  real         vdiff  = 0.0;
-  logic        rst_n  = 1'b0;
-  logic        sample = 1'b0;
-  logic        start  = 1'b0;
-  logic [12:0] target = '0;
+  real         vdiff     = 0.0;
+  logic        rst_n     = 1'b0;
+  logic        sample    = 1'b0;
+  logic        start     = 1'b0;
+  logic        load      = 1'b0;  // the bench trims by search and never loads a code
+  logic [4:0]  coarse_in = '0;
+  logic [5:0]  fine_in   = '0;
+  logic [12:0] target    = '0;
   logic        ring_clk;
   logic        sign;
   logic [4:0]  coarse;
@@ -47,34 +50,8 @@ module dayspike_model_tb;
     .sign     (sign)
   );
 
-  dayspike_logic conversion (
-    .ring_clk (ring_clk),
-    .rst_n    (rst_n),
-    .sample   (sample),
-    .sign     (sign),
-    .target   (target),
-    .code     (code),
-    .count    (count),
-    .valid    (valid)
-  );
-
-  dayspike_trim trim (
-    .ring_clk  (ring_clk),
-    .rst_n     (rst_n),
-    .start     (start),
-    .load      (1'b0),
-    .coarse_in (5'd0),
-    .fine_in   (6'd0),
-    .target    (target),
-    .count     (count),
-    .valid     (valid),
-    .coarse    (coarse),
-    .fine      (fine),
-    .busy      (busy),
-    .done      (done),
-    .fail      (fail),
-    .error     (error)
-  );
+  // The logic and the trim search as the macro wires them
+  dayspike_digital digital (.*);
 
   always #(WINDOW_NS / 2.0) sample = ~sample;
 

@@ -62,3 +62,53 @@ def test_garbled_dump_fails(tmp_path):
     path.write_text("# header only\n")
     with pytest.raises(ValueError):
         datasheet.read_dump(path)
+
+
+LIMITS = """
+[[spec]]
+name = "function_typical"
+max = 0
+[[spec]]
+name = "excursion"
+min = 2.1
+[[spec]]
+name = "ramp_codes"
+max = 0
+stretch = true
+"""
+
+
+def test_readme_table_gives_limit_and_source(tmp_path):
+    values, limits = tmp_path / "values.csv", tmp_path / "limits.toml"
+    values.write_text(VALUES)
+    limits.write_text(LIMITS)
+    table = datasheet.readme_table(values, "abc1234", limits)
+    assert table.startswith(datasheet.README_BEGIN) and table.endswith(datasheet.README_END)
+    assert "| excursion | ss_cold vdd=1.8 | 2.4377 | at least 2.1 | MHz | extracted core |" in table
+    assert "| ramp_codes | ff_hot vdd=1.8 | not measured | at most 0 (stretch) |" in table
+    assert "revision abc1234" in table
+
+
+def test_readme_table_rejects_a_row_without_limits(tmp_path):
+    values, limits = tmp_path / "values.csv", tmp_path / "limits.toml"
+    values.write_text(VALUES)
+    limits.write_text(LIMITS.split('[[spec]]\nname = "ramp_codes"')[0])
+    with pytest.raises(ValueError, match="ramp_codes"):
+        datasheet.readme_table(values, "abc1234", limits)
+
+
+def test_readme_table_replaces_only_the_marked_block(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n\n{datasheet.README_BEGIN}\nold\n{datasheet.README_END}\n\n## next\n")
+    datasheet.replace_readme_table(readme, f"{datasheet.README_BEGIN}\nnew\n{datasheet.README_END}")
+    assert readme.read_text() == f"# x\n\n{datasheet.README_BEGIN}\nnew\n{datasheet.README_END}\n\n## next\n"
+    readme.write_text("# no markers\n")
+    with pytest.raises(ValueError):
+        datasheet.replace_readme_table(readme, "table")
+
+
+def test_every_row_of_the_limits_has_a_source():
+    import tomllib
+    for spec in tomllib.loads(datasheet.LIMITS.read_text())["spec"]:
+        assert datasheet.source_of(spec["name"])
+        assert datasheet.limit_text(spec)

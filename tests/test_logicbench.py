@@ -121,7 +121,7 @@ def test_reset_test_finds_an_unreset_register(tmp_path):
     broken, replaced = re.subn(r"\n\s*error\s*<= '0;", "\n", trim)
     assert replaced == 1
     (tmp_path / "dayspike_trim.sv").write_text(broken)
-    _, unknown = run_reset(tmp_path, [logicbench.RTL[0], tmp_path / "dayspike_trim.sv"])
+    _, unknown = run_reset(tmp_path, [logicbench.RTL[0], tmp_path / "dayspike_trim.sv", logicbench.RTL[2]])
     assert unknown == 10
 
 

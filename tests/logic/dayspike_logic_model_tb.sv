@@ -57,6 +57,10 @@ module dayspike_logic_model_tb;
     .sign     (sign)
   );
 
+  // The logic and the trim search are instanced here one by one. Through
+  // dayspike_digital the model's ring edges in Icarus move by tens of
+  // picoseconds, and ramp_both_signs then read 9 distinct magnitudes
+  // against its 10 (12 as wired here): that case's margin is thin.
   dayspike_logic conversion (
     .ring_clk (ring_clk),
     .rst_n    (rst_n),

@@ -29,34 +29,8 @@ module dayspike_reset_tb;
   logic        fail;
   logic [9:0]  error;
 
-  dayspike_logic conversion (
-    .ring_clk (ring_clk),
-    .rst_n    (rst_n),
-    .sample   (sample),
-    .sign     (sign),
-    .target   (target),
-    .code     (code),
-    .count    (count),
-    .valid    (valid)
-  );
-
-  dayspike_trim trim (
-    .ring_clk  (ring_clk),
-    .rst_n     (rst_n),
-    .start     (start),
-    .load      (load),
-    .coarse_in (coarse_in),
-    .fine_in   (fine_in),
-    .target    (target),
-    .count     (count),
-    .valid     (valid),
-    .coarse    (coarse),
-    .fine      (fine),
-    .busy      (busy),
-    .done      (done),
-    .fail      (fail),
-    .error     (error)
-  );
+  // The logic and the trim search as the macro wires them
+  dayspike_digital digital (.*);
 
   always #(RING_PERIOD / 2.0) ring_clk = ~ring_clk;
 
