@@ -117,14 +117,25 @@ def flow_home():
 
 
 def make_command(home, work):
-    return ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+    return ["make", "-j", "1", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
             f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"]
+
+
+# The stock flow's make names some files only as side products of a step
+# (2_1_floorplan.sdc of floorplan), so it runs in order, one job at a time.
+# Under `make check -j 4` the caller's MAKEFLAGS would hand it the job
+# server, and it would then look for 2_1_floorplan.sdc before floorplan ran.
+CALLER_MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def make_environment():
+    return {name: value for name, value in os.environ.items() if name not in CALLER_MAKE_VARIABLES}
 
 
 def flow_variables(home, work, names):
     """Values of the flow's own make variables, so that the corners are named once."""
     result = subprocess.run(make_command(home, work) + ["-s"] + [f"print-{name}" for name in names],
-                            cwd=work, capture_output=True, text=True)
+                            cwd=work, capture_output=True, text=True, env=make_environment())
     if result.returncode:
         raise FlowError(f"make print- failed: {result.stderr.strip()[-400:]}")
     values = {}
@@ -146,7 +157,7 @@ def run_logged(command, cwd, log, env=None):
 
 
 def run_flow(home, work):
-    run_logged(make_command(home, work) + ["finish"], work, work / "flow.log")
+    run_logged(make_command(home, work) + ["finish"], work, work / "flow.log", make_environment())
 
 
 def time_corner(corner, libraries, results, out):

@@ -125,3 +125,16 @@ def test_timing_log_without_check_setup_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.read_report(tmp_path / "5_route_drc.rpt")
+
+
+def test_stock_flow_runs_one_job_without_the_callers_job_server(monkeypatch, tmp_path):
+    # make check runs the configurations under make -j 4, whose MAKEFLAGS
+    # would hand the stock flow a job server.
+    monkeypatch.setenv("MAKEFLAGS", " -j4 --jobserver-auth=fifo:/tmp/x")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("FLOW_TEST_KEPT", "1")
+    environment = flow.make_environment()
+    assert "MAKEFLAGS" not in environment and "MAKELEVEL" not in environment
+    assert environment["FLOW_TEST_KEPT"] == "1"
+    command = flow.make_command(tmp_path, tmp_path)
+    assert command[1:3] == ["-j", "1"]
