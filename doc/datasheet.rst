@@ -18,9 +18,9 @@ zero code is about twenty times wider than a full-scale code, and
 background noise costs almost no bits while spikes keep fine steps.
 
 The ring runs between a trimmed PMOS source on its top and a sink on its
-bottom that a common-mode loop steers. The loop holds the ring's low level
-near 0.11 V at every corner, where the varactors invert, so the law is not
-diluted by the rest of the swing. A self-biased restorer squares node n1
+bottom that a common-mode loop steers. The loop holds the bottom rail,
+V(bot), near 0.11 V at every corner, so that the nodes swing down to where
+the varactors invert and the law is not diluted by the rest of the swing. A self-biased restorer squares node n1
 into ring_clk, and a StrongARM comparator decides the sign in the middle of
 each window. Production trim runs on chip: dayspike_trim searches the
 5-bit coarse and 32-unit fine arrays against the target with four-window
@@ -154,7 +154,26 @@ their reasons.
 
 .. include:: datasheet_values.rst
 
-@RESULTS_NOTES@
+Every row is met in that run, and its verdict was SIGNOFF PASS. Two rows
+are stretch rows, which the sign-off prints without failing:
+zero_code_ratio_all reads 20.6 to 22.9 against 20 and is met, and
+trimmed_drift reads -33.0 counts at 0 C and +27.5 counts at 70 C against
++-20 and is missed (section 11). The missed stretch row and the design's
+own open items stand in signoff/pending with their figures: the resistor
+corner run against the MOS corner (crossing_resistor_corner), the
+excursion's 2.6 MHz design value at ss_cold, the blocks' current budgets,
+V(bot) under mismatch, the input common-mode sensitivity (section 9), the
+ring's low level at ff_hot (section 6), CI's time on two cores, and the
+sign-off tool's netlist column, which labels every figure "schematic".
+
+The function rows read convert: at each corner the bench trims with its
+short search, then converts three windows of 62.5 us at 0 V, +0.3 V and
+-0.45 V with the logic acting in d_cosim. At tt the windows read
+magnitudes 2, 111 and 127, at ss_cold 0, 54 and 127 and at ff_hot 1, 127
+and 127, each logic count within one of the periods that ngspice counts
+(CI run of 45e08fe). The comparator row is from the schematic with 20
+mismatch samples, and its two figures are the low and high ends of three
+sigma of the offset.
 
 6. Law
 ======
@@ -167,7 +186,7 @@ over 1 us at each point after the bench's own short trim search.
    :width: 600
 
 The figures of the curve at each corner are listed below (extracted, CI
-run of @RUN@).
+run of 45e08fe).
 
 .. list-table:: Law at three corners, 1.8 V
    :header-rows: 1
@@ -177,11 +196,54 @@ run of @RUN@).
      - tt
      - ss_cold
      - ff_hot
-@LAW_TABLE@
+   * - Trim code found by the bench (coarse/fine)
+     - 21/6
+     - 22/23
+     - 10/12
+   * - f0 of the square fit (MHz)
+     - 64.011
+     - 63.994
+     - 64.000
+   * - Excursion at +0.4 V (MHz, row min 2.1)
+     - 3.048
+     - 2.442
+     - 3.759
+   * - Excursion at -0.4 V (MHz)
+     - 3.056
+     - 2.441
+     - 3.762
+   * - Codes at +0.45 V
+     - 238.0
+     - 192.6
+     - 292.1
+   * - Codes at -0.45 V
+     - 237.9
+     - 191.9
+     - 292.1
+   * - Ring low level at zero input (V)
+     - 0.141
+     - 0.111
+     - 0.221
+   * - V(bot), mean over the curve (V)
+     - 0.115
+     - 0.106
+     - 0.107
+   * - V(top), mean over the curve (V)
+     - 0.877
+     - 0.958
+     - 0.760
+
+V(bot) is held between 0.106 and 0.115 V at the three corners, but the
+minimum of node n1 at zero input is 0.141 V at tt, 0.111 V at ss_cold and
+0.221 V at ff_hot, so at ff_hot the nodes stop about 0.1 V above the
+bottom rail. The cause has not been examined yet; the excursion at ff_hot
+is still the largest of the three, and the figure stands in
+signoff/pending against the architecture's low level of about 0.12 V at
+every corner.
 
 The ring's common mode departs from the specification's VDD/2 for a
 measured reason. The varactors' law lives at the bottom of the swing, so
-the common-mode loop holds the ring's low level near 0.11 V instead of
+the common-mode loop holds the ring's bottom near 0.11 V instead of
 centring the ring on VDD/2, and the node average sits at 0.533 V (tt),
 0.545 V (ss_cold) and 0.519 V (ff_hot) with the inputs at VDD/2 (cm_step,
 extracted, CI run of 3e6c6dc). With the low level at 0.10 V instead of
@@ -206,7 +268,28 @@ under Verilator. The code against the input at tt is plotted below.
 .. image:: datasheet_transfer.png
    :width: 700
 
-@TRANSFER_TEXT@
+Under Verilator the ramps at tt, ss_cold and ff_hot output every signed
+code from -127 to +127, with no missing code and no monotonic error at any
+of the three corners (model bench, extracted table, CI run of 45e08fe). The
+model's own search chose coarse/fine 21/5 at tt, 22/22 at ss_cold and 10/12
+at ff_hot, against 21/6, 22/23 and 10/12 from the core's short search in
+model_core.
+
+The model is checked against the core in the same bench. Both are trimmed
+and timed at zero and at +0.4 V, and the model's excursion differs from the
+core's by -0.77%, +1.63%, -1.33% at tt, ss_cold and ff_hot (model 3.029,
+2.478, 3.711 MHz against the core's 3.053, 2.438, 3.761 MHz; model_core, CI
+run of 45e08fe), inside the row's 3%.
+
+The zero code that the model's codes show is narrower than its table's
+curve at tt and ff_hot, 9.69 and 9.97 mV against 28.39 and 25.43 mV
+(section 8). There the model's trim left its ring 14.6 and 14.4 kHz, about
+0.9 count, below 64 MHz, within half a fine step, so with the window's
+leftover phase magnitude 1 appears in a share of the windows as soon as
+the frequency falls by a small fraction of a code. At ss_cold, where the
+trim landed 0.5 kHz above 64 MHz, the codes give 32.77 mV against the
+curve's 32.45 mV (model_f0_mhz of model_core, CI run of 45e08fe). Icarus
+runs the reset test and a short ramp of the same model and logic.
 
 8. Code widths
 ==============
@@ -214,7 +297,7 @@ under Verilator. The code against the input at tt is plotted below.
 The zero-code width is the input at which the square law fitted within
 100 mV falls one code, and the full-scale code width is one code over the
 curve's slope where it has fallen 127 codes. Both are read from vco_curve
-(extracted, CI run of @RUN@). The model reads its own zero-code width
+(extracted, CI run of 45e08fe). The model reads its own zero-code width
 from its codes, as the input where its magnitude averaged over 16 samples
 first reaches one code.
 
@@ -226,7 +309,30 @@ first reaches one code.
      - tt
      - ss_cold
      - ff_hot
-@WIDTH_TABLE@
+   * - Zero-code width, curve (mV)
+     - 27.95
+     - 32.91
+     - 25.19
+   * - Full-scale input, 127 codes (V)
+     - 0.322
+     - 0.364
+     - 0.288
+   * - Full-scale code width (mV)
+     - 1.357
+     - 1.438
+     - 1.185
+   * - Ratio (row min 20, 16 at tt)
+     - 20.6
+     - 22.9
+     - 21.3
+   * - Zero-code width, model's table (mV)
+     - 28.39
+     - 32.45
+     - 25.43
+   * - Zero-code width, model's codes (mV)
+     - 9.69
+     - 32.77
+     - 9.97
 
 With first-order shaping the logic shows magnitude 1 in a share of the
 windows as soon as the frequency falls, so the zero code that the logic
@@ -239,8 +345,8 @@ ratio from the curve, so the law is kept as it is.
 
 The common-mode loop makes the ring follow the inputs' common mode one for
 one, and what remains moves the zero-input count. vco_curve steps the
-common mode by +-5 mV at zero input and reads -1.06 (tt), -1.04 (ss_cold)
-and -1.05 (ff_hot) counts per mV (extracted, CI run of @RUN@). One
+common mode by +-5 mV at zero input and reads -1.10 (tt), -1.12 (ss_cold)
+and -0.99 (ff_hot) counts per mV (extracted, CI run of 45e08fe). One
 full-scale code is about 1.35 mV of differential input, so the front end's
 common mode must be held within about 1 mV over a recording. The remaining
 term is the varactors' wells on VDD. The input common-mode range that
@@ -253,7 +359,7 @@ supply, have not been measured yet.
 The supply power at zero input is read at the code that the power bench's
 own search finds, with the synthesized logic on kit standard cells
 simulated at the core's ring frequency. The figures below are from the
-power bench at tt and 1.8 V (extracted, CI run of @RUN@).
+power bench at tt and 1.8 V (extracted, CI run of 45e08fe).
 
 .. list-table:: Power at zero input, tt, 1.8 V
    :header-rows: 1
@@ -262,7 +368,15 @@ power bench at tt and 1.8 V (extracted, CI run of @RUN@).
    * - Part
      - Power (uW)
      - Budget (uW)
-@POWER_TABLE@
+   * - Analog core
+     - 120.3
+     - -
+   * - Logic, kit cells at the ring's frequency
+     - 37.6
+     - -
+   * - Supply (row max 200)
+     - 158.0
+     - 200
 
 The analog core's share was split by block once, with each block on its
 own supply source at code 18/19 (a probe of the schematic at revision
@@ -286,11 +400,26 @@ logic at 0 and 70 C with the code found at 27 C.
      - 0 C
      - 27 C
      - 70 C
-@DRIFT_TABLE@
+   * - Trim code, found at 27 C
+     - 21/6
+     - 21/6
+     - 21/6
+   * - Zero-input count in a window
+     - 3967.7
+     - 4000.6
+     - 4028.1
+   * - Drift from 27 C (counts, stretch row +-20)
+     - -33.0
+     - 0
+     - +27.5
 
 The bias mixes a PTAT and a CTAT current against the ring's own
 temperature coefficient. The drift stays inside the design budget of
-60 counts and outside the specification's stretch row of 20 counts.
+60 counts and outside the specification's stretch row of 20 counts, which
+stands in signoff/pending. With the whole conversion at the 27 C code
+(make drift-convert, extracted, revision 7725ebd, doc/conversion_records.rst)
+zero input read magnitude 32 at 0 C, one code error against convert's
+rule of at most 2, and magnitude 0 at 70 C.
 
 12. Trim
 ========
@@ -313,8 +442,9 @@ count at each new window.
 
 A search takes 12 measurements of five windows (five coarse, five fine
 and the two final codes) and up to two windows to align and decide, 62
-windows or 3.9 ms from start to done in the logic testbench, and leaves the error within half
-a fine step (about 20 kHz at 64 MHz) and a quarter count of window phase.
+windows or 3.9 ms from start to done in the logic testbench, and leaves
+the error within half a fine step (about 20 kHz at 64 MHz) and a quarter
+count of window phase.
 A code on a rail is legal. The tester reads the code from the trim
 register and stores it, and writes it back through load at power-up.
 
@@ -333,7 +463,16 @@ register and stores it, and writes it back through load at power-up.
    * - Trimmed error, limit
      - within +-32 kHz (8 counts in the four-window sum)
 
-@TRIM_TEXT@
+The trim bench runs the search as one transient on the extracted core at
+1.8 V and 27 C. It left the ring +9.8 kHz from 64 MHz at tt (coarse/fine
+21/6), -4.5 kHz at ss (22/20) and +12.6 kHz at ff (14/4), and -16.8 to
++12.6 kHz over ten mismatch samples at tt, with codes from 20/6 to 24/9
+(trim bench, CI run of 45e08fe), against the limit of +-32 kHz. The logic
+testbench runs dayspike_trim on the model with the zero-input frequency at
+0, 0.25, 0.5 and 0.75 of a fine step from a code boundary and half-way
+between codes, and every search ended within 20 kHz of the target; with the
+target out of reach the search ends on the top code and raises fail (logic
+bench, 0 failures, CI run of 45e08fe).
 
 The transistor benches run the same search as one transient on the
 extracted core, with the code pins stepped in place. They time each step
@@ -381,4 +520,10 @@ signoff/restorer_stage.toml and signoff/cm_loop.toml).
 The digital block goes through the kit's stock OpenROAD flow on
 sky130_fd_sc_hd (flow/, scripts/flow.py) at 80 MHz with a 5.2 ns high
 phase, because the capture registers take the falling ring edge and the
-fastest ring that the logic meets is 76 MHz at 40% duty. @FLOW_TEXT@
+fastest ring that the logic meets is 76 MHz at 40% duty.
+
+The routed block has 0 routing and 0 antenna violations. With the 5% derate
+its worst setup slack is 0.306 ns at the slow corner (ss, 100 C, 1.60 V)
+and 3.454 ns at the fast corner (ff, -40 C, 1.95 V), and its worst hold
+slack is 0.159 ns at the fast corner and 0.627 ns at the slow one (flow
+bench, CI run of 45e08fe, 427 CPU s on one core).

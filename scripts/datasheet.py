@@ -32,8 +32,8 @@ SOURCES = {
     "restorer_startup": "extracted core",
     "ramp": "model, table from the extracted core",
     "model_agreement": "model against the extracted core",
-    "logic": "RTL in Icarus",
-    "flow": "routed logic",
+    "logic": "RTL in Icarus, no process corner",
+    "flow": "routed logic, worst of the slow and fast corners",
 }
 
 
