@@ -117,14 +117,15 @@ def flow_home():
 
 
 def make_command(home, work):
-    return ["make", "-j", "1", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+    return ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
             f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"]
 
 
 # The stock flow's make names some files only as side products of a step
-# (2_1_floorplan.sdc of floorplan), so it runs in order, one job at a time.
-# Under `make check -j 4` the caller's MAKEFLAGS would hand it the job
-# server, and it would then look for 2_1_floorplan.sdc before floorplan ran.
+# (2_1_floorplan.sdc of floorplan), so it must run one job at a time, and a
+# caller's variables must not reach it. Under `make check -j 4` the caller's
+# MAKEFLAGS would hand it the job server, and it would then look for
+# 2_1_floorplan.sdc before floorplan ran.
 CALLER_MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
 

@@ -181,16 +181,7 @@ def comparator_deck(env):
 
 def parse_offset(output):
     """Comparator threshold in V from the deck's offset_mv."""
-    found = re.findall(r"(?m)^offset_mv\s*=\s*(\S+)\s*$", output)
-    if len(found) != 1:
-        raise BenchError(f"the comparator run printed offset_mv {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"garbled offset_mv: {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"offset_mv is {value}")
-    return value / 1000
+    return parse_figures(output, ["offset_mv"], "the comparator run")["offset_mv"] / 1000
 
 
 def run_comparator(env):
@@ -286,15 +277,15 @@ MODEL_FIGURES = {
 OPTIONAL_FIGURES = {"zero_code_width_mv": re.compile(r"(?m)^zero_code_width_(pos|neg)_mv not reached\s*$")}
 
 
-def parse_figures(output, names):
+def parse_figures(output, names, source="the model"):
     """Each named figure printed once as 'name = number', or an optional one reported not reached."""
     figures = {}
     for name in names:
-        found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", output)
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", output)
         if not found and name in OPTIONAL_FIGURES and OPTIONAL_FIGURES[name].search(output):
             continue
         if len(found) != 1:
-            raise BenchError(f"the model printed {name} {len(found)} times, not once")
+            raise BenchError(f"{source} printed {name} {len(found)} times, not once")
         try:
             value = float(found[0])
         except ValueError:

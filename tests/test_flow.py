@@ -136,5 +136,4 @@ def test_stock_flow_runs_one_job_without_the_callers_job_server(monkeypatch, tmp
     environment = flow.make_environment()
     assert "MAKEFLAGS" not in environment and "MAKELEVEL" not in environment
     assert environment["FLOW_TEST_KEPT"] == "1"
-    command = flow.make_command(tmp_path, tmp_path)
-    assert command[1:3] == ["-j", "1"]
+    assert not any(part.startswith("-j") for part in flow.make_command(tmp_path, tmp_path))

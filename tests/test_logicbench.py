@@ -138,3 +138,37 @@ def test_magnitude_wrap_patch_applies(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "MAGNITUDE_MAX" not in (tmp_path / "rtl" / "dayspike_logic.sv").read_text().split(
         "assign magnitude")[1].split(";")[0]
+
+
+# ===========================================================================
+# Trim requests through reset
+# ===========================================================================
+
+TRIM_REQUEST_TB = ROOT / "tests" / "logic" / "trim_request_reset_tb.sv"
+
+
+def run_trim_requests(tmp_path, trim):
+    image = tmp_path / "trim_request_tb.vvp"
+    build = subprocess.run([logicbench.IVERILOG, "-g2012", "-s", "trim_request_reset_tb", "-o", str(image),
+                            str(trim), str(TRIM_REQUEST_TB)], capture_output=True, text=True, timeout=60)
+    assert build.returncode == 0, build.stdout + build.stderr
+    result = subprocess.run([logicbench.VVP, "-n", str(image)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = dict(re.findall(r"(?m)^trim_request_tb: (\w+) (\d)$", result.stdout))
+    assert set(found) == {"busy_after_release", "load_taken_at_release", "load_taken_on_edge"}, result.stdout
+    return {name: int(value) for name, value in found.items()}
+
+
+def test_requests_held_through_reset_start_nothing(tmp_path):
+    assert run_trim_requests(tmp_path, ROOT / "rtl" / "dayspike_trim.sv") == {
+        "busy_after_release": 0, "load_taken_at_release": 0, "load_taken_on_edge": 1}
+
+
+def test_request_synchronizers_reset_to_zero_take_a_held_request(tmp_path):
+    trim = (ROOT / "rtl" / "dayspike_trim.sv").read_text()
+    broken, replaced = re.subn(r"(start_sync|load_sync)(\s*)<= '1;", r"\1\2<= '0;", trim)
+    assert replaced == 2
+    (tmp_path / "dayspike_trim.sv").write_text(broken)
+    found = run_trim_requests(tmp_path, tmp_path / "dayspike_trim.sv")
+    assert found["busy_after_release"] == 1

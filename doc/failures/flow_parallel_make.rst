@@ -13,7 +13,7 @@ product of the floorplan step, with no rule of its own, so a parallel make
 looks for it before floorplan has run. ``MAKEFLAGS=-j4 python3
 scripts/flow.py`` showed the same stop outside CI.
 
-Fix: scripts/flow.py runs the stock flow with ``-j 1`` and without the
-caller's MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES, and
-tests/test_flow.py checks both. The flow's own steps still use the one
-core that NUM_CORES gives them.
+Fix: scripts/flow.py runs the stock flow without the caller's MAKEFLAGS,
+MFLAGS, MAKELEVEL and MAKEOVERRIDES, so its make runs one job at a time
+and takes no variable of the caller's, and tests/test_flow.py checks that.
+The flow's own steps still use the one core that NUM_CORES gives them.
