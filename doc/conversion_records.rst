@@ -5,11 +5,12 @@ dayspike_adc conversion records outside CI
 The function rows read convert, three windows of 62.5 us with the logic
 acting in d_cosim after the bench's own short trim search. The records
 below run the same deck for longer sequences, at other temperatures, or on
-copies with a deliberate test bug. Each takes 25 to 50 CPU minutes, so they
-are make targets and their results are kept here. All runs are on the
-extracted core (the ring, the restorer's first stage and the common-mode
-loop from their extracted layouts, the other blocks from their schematics)
-at tt and 1.8 V, at the 0.8 ns maximum step that convert uses.
+copies with a deliberate test bug. Each took 25 to 49 CPU minutes in the
+runs below (1,484 to 2,918 s), so they are make targets and their results
+are kept here. All runs are on the extracted core (the ring, the restorer's
+first stage and the common-mode loop from their extracted layouts, the
+other blocks from their schematics) at tt and 1.8 V, at the 0.8 ns maximum
+step that convert uses.
 
 code_errors counts the windows that break the rules of convert: a logic
 count more than one away from the ring periods that ngspice counts in the
@@ -137,13 +138,14 @@ revision 7725ebd, 1,912 and 1,831 CPU s). The search chose coarse 21 fine
      - 1
      - 127
 
-At 0 C the zero input reads magnitude 32, one code error, because the
-ring runs 32 counts slow. At 70 C it runs 27 counts fast and zero input
-reads 0, so code_errors is 0 there, but the codes near zero are lost for
-the first 27 counts of the law. The two agree with trim_drift
-(-33.0 and +27.3 counts, CI run of 5d46930) and with the specification's
-stretch row of 20 counts being missed. The design budget of 60 counts
-holds, and the sign and full-scale codes are right at both temperatures.
+At 0 C the zero input read magnitude 32, one code error, because the ring
+ran 32 counts slow (drift-convert, extracted, revision 7725ebd). At 70 C it
+runs 27 counts fast and zero input reads 0, so code_errors is 0 there, but
+the codes near zero are lost for the first 27 counts of the law. The two
+agree with trim_drift (-33.0 and +27.3 counts, extracted, CI run of
+5d46930) and with the specification's stretch row of 20 counts being
+missed. The design budget of 60 counts holds, and the sign and full-scale
+codes are right at both temperatures.
 
 3. R4 runs
 ==========

@@ -24,8 +24,9 @@ architecture's budget. The measured column is the cpu_s figure that the
 command benches print, first from the CI run of revision 50936a3 and last
 from the clean-clone CI run of 45e08fe, each with eight runs sharing the
 machine's eight cores. Several decks took more CPU in the run of 45e08fe
-than under signoff sim with fewer runs beside them (convert 1,584 to 1,698 s
-against 1,433 to 1,484 s, model 303 to 350 s against 250 to 266 s). The deck benches print no CPU time and
+than under signoff sim with fewer runs beside them, all on the extracted
+core (convert 1,584 to 1,698 s against 1,433 to 1,484 s at a914321, model
+303 to 350 s against 250 to 266 s at 76228e5). The deck benches print no CPU time and
 were not timed again, so their figures are the first build's estimates.
 
 .. list-table:: CPU time per run
@@ -38,31 +39,31 @@ were not timed again, so their figures are the first build's estimates.
    * - vco_curve
      - 73.7 us, the short search's 29 us and 45 us of curve, one transient
      - 10 min
-     - 670 to 702 s on the schematic, 730 to 750 s extracted (3e6c6dc), 694 to 727 s (45e08fe)
+     - 670 to 702 s on the schematic, 730 to 750 s extracted (3e6c6dc), 694 to 727 s extracted (45e08fe)
    * - trim
      - 29 us search, 1 us steps and 5 us on the two final codes
      - 9 min
-     - 264 to 285 s over its 13 runs on the schematic, 294 to 370 s extracted (3e6c6dc), 320 to 402 s extracted with the timing from the second rise (878d0ae, signoff sim at tt with 10 samples and at each extreme), 274 to 319 s (45e08fe)
+     - 264 to 285 s over its 13 runs on the schematic, 294 to 370 s extracted (3e6c6dc), 320 to 402 s extracted with the timing from the second rise (878d0ae, signoff sim at tt with 10 samples and at each extreme), 274 to 319 s extracted (45e08fe)
    * - trim_drift (each temperature)
      - 29 us search at 27 C, 8 us at temperature
      - 4 min
-     - 365 to 371 s on the schematic, 425 to 437 s extracted (3e6c6dc), 397 to 401 s (45e08fe)
+     - 365 to 371 s on the schematic, 425 to 437 s extracted (3e6c6dc), 397 to 401 s extracted (45e08fe)
    * - convert
      - 219.6 us, the short search and four windows, one transient with the logic
      - 45 min
-     - 2029 to 2336 s on the schematic, 2434 to 2753 s extracted (3e6c6dc), 1433 to 1484 s extracted at a 0.8 ns step with KLU (a914321, signoff sim at each corner), 1584 to 1698 s (45e08fe)
+     - 2029 to 2336 s on the schematic, 2434 to 2753 s extracted (3e6c6dc), 1433 to 1484 s extracted at a 0.8 ns step with KLU (a914321, signoff sim at each corner), 1584 to 1698 s extracted (45e08fe)
    * - power
      - 31.5 us core, the short search and 1 us at the code it finds, 0.2 us logic on cells
      - 3 min
-     - 198 s on the schematic and 244 s extracted (3e6c6dc) with 3 us at code 16/16, 585 s extracted with the search (878d0ae, signoff sim at tt), 452 s (45e08fe)
+     - 198 s on the schematic and 244 s extracted (3e6c6dc) with 3 us at code 16/16, 585 s extracted with the search (878d0ae, signoff sim at tt), 452 s extracted (45e08fe)
    * - model
      - 28.5 us table at code 16/16 with 0.5 us windows and a short comparator deck, then the model's ramp
      - 5 min
-     - 250 to 266 s extracted with KLU (76228e5, signoff sim at each corner), 409 to 489 s with 1 us windows (675fcc5), 303 to 350 s (45e08fe)
+     - 250 to 266 s extracted with KLU (76228e5, signoff sim at each corner), 409 to 489 s extracted with 1 us windows (675fcc5), 303 to 350 s extracted (45e08fe)
    * - model_core
      - the model bench's 28.5 us table, then 33 us: the short search and two points
      - 9 min
-     - 524 to 553 s extracted with KLU (76228e5, signoff sim at each corner), 694 to 766 s with 1 us windows (675fcc5), 647 to 661 s (45e08fe)
+     - 524 to 553 s extracted with KLU (76228e5, signoff sim at each corner), 694 to 766 s extracted with 1 us windows (675fcc5), 647 to 661 s extracted (45e08fe)
    * - comparator (one sample)
      - short
      - 10 s
@@ -101,22 +102,24 @@ trim 84, vco_curve 47, trim_drift 15, power 11). A machine with 2 cores
 would need about 175 minutes, over CI's 120, which stands in
 signoff/pending.
 
-From revision a914321 every core deck uses KLU, and convert runs at a
-0.8 ns maximum step. A 30 us stretch of the conversion deck at tt had
-80,000 time points at 0.4 ns, about one every 0.375 ns, so the step was
-bound by the maximum step and not by the bridges' events, as the first
-build's measurements had suggested. The same stretch took 390 CPU s at
-0.4 ns, 325 s with KLU and 188 s with KLU at 0.8 ns (40,000 points). The
-conversion's trim search and its windows share the step, so the 0.04% that
-0.8 ns moves the ring cancels in the codes. At the three corners convert
-then read 0 code errors in 1,433 to 1,484 CPU s. The drift record's 27 C
-search runs at the same step. The trim, vco_curve, trim_drift, power and
-model benches stay at 0.4 ns, because their figures are absolute
-frequencies.
+From revision a914321 every core deck uses KLU, and convert runs at a 0.8
+ns maximum step. The figures that follow are from probe decks that were not
+committed, each a 30 us stretch cut from convert's deck at tt with its
+extracted cells just before that revision, whose exact revision was not
+recorded. The stretch had 80,000 time points at 0.4 ns, about one every
+0.375 ns, so the step was bound by the maximum step and not by the bridges'
+events, as the first build's measurements had suggested. The same stretch
+took 390 CPU s at 0.4 ns, 325 s with KLU and 188 s with KLU at 0.8 ns
+(40,000 points). The conversion's trim search and its windows share the
+step, so the 0.04% that 0.8 ns moves the ring cancels in the codes. At the
+three corners convert then read 0 code errors in 1,433 to 1,484 CPU s
+(signoff sim at a914321, extracted). The drift record's 27 C search runs at
+the same step. The trim, vco_curve, trim_drift, power and model benches
+stay at 0.4 ns, because their figures are absolute frequencies.
 
 The clean-clone CI run of 45e08fe took 3,214 s of wall time and 314.7 CPU
 minutes, both printed by .ci/run, and every configuration ended SIGNOFF
-PASS. The command benches' cpu_s add up to 260 of those minutes (convert
+PASS. Its core benches ran on the extracted core. The command benches' cpu_s add up to 260 of those minutes (convert
 82.5, trim 64.5, vco_curve 35.8, model_core 32.7, model 16.2, trim_drift
 13.3, power 7.5, flow 7.1). The spec group took 2,519 s and the three
 planted faults of dayspike_adc 609 s after it. On 8 cores the run stands

@@ -19,12 +19,13 @@ background noise costs almost no bits while spikes keep fine steps.
 
 The ring runs between a trimmed PMOS source on its top and a sink on its
 bottom that a common-mode loop steers. The loop holds the bottom rail,
-V(bot), near 0.11 V at every corner, so that the nodes swing down to where
-the varactors invert and the law is not diluted by the rest of the swing. A self-biased restorer squares node n1
-into ring_clk, and a StrongARM comparator decides the sign in the middle of
-each window. Production trim runs on chip: dayspike_trim searches the
-5-bit coarse and 32-unit fine arrays against the target with four-window
-sums, and its result is stored in the trim register.
+V(bot), near 0.11 V at every corner, so that the nodes swing down toward
+where the varactors invert and the law is not diluted by the rest of the
+swing. A self-biased restorer squares node n1 into ring_clk, and a
+StrongARM comparator decides the sign in the middle of each window.
+Production trim runs on chip: dayspike_trim searches the 5-bit coarse and
+32-unit fine arrays against the target with four-window sums, and its
+result is stored in the trim register.
 
 Figures in this datasheet name their run and their source. "Extracted"
 means the ring, the restorer's first stage and the common-mode loop from
@@ -134,7 +135,7 @@ capacitors, and the fast one with 70 C, 1.98 V and low.
      - the range and its sensitivity are in section 9
    * - Differential input
      - +-0.45 V
-     - magnitude 127 from about 0.29 to 0.37 V, section 8
+     - magnitude 127 from 0.29 to 0.36 V (extracted, CI run of 45e08fe, section 8)
    * - Sample rate
      - 16 kS/s
      - one window of 62.5 us
@@ -146,34 +147,35 @@ capacitors, and the fast one with 70 C, 1.98 V and low.
 ==========
 
 Each row of the specification is listed below with its limit, corner and
-source. The figures are from the sign-off run named in the table's first
-lines, which ``.ci/run`` made on a clean clone. The table is generated
+source. The figures are from the clean-clone CI run of 45e08fe, the
+sign-off run that ``.ci/run`` made on a clean clone. The table is generated
 from that run's spec/values.csv by ``scripts/datasheet.py`` and is not
 edited by hand. Rows that are still open stand in signoff/pending with
 their reasons.
 
 .. include:: datasheet_values.rst
 
-Every row is met in that run, and its verdict was SIGNOFF PASS. Two rows
-are stretch rows, which the sign-off prints without failing:
-zero_code_ratio_all reads 20.6 to 22.9 against 20 and is met, and
-trimmed_drift reads -33.0 counts at 0 C and +27.5 counts at 70 C against
-+-20 and is missed (section 11). The missed stretch row and the design's
-own open items stand in signoff/pending with their figures: the resistor
-corner run against the MOS corner (crossing_resistor_corner), the
-excursion's 2.6 MHz design value at ss_cold, the blocks' current budgets,
-V(bot) under mismatch, the input common-mode sensitivity (section 9), the
-ring's low level at ff_hot (section 6), CI's time on two cores, and the
-sign-off tool's netlist column, which labels every figure "schematic".
+Every binding row is met in that run, and its verdict was SIGNOFF PASS. Two
+rows are stretch rows, which the sign-off prints without failing. On the
+extracted core zero_code_ratio_all reads 20.6 to 22.9 against 20 and is
+met, and trimmed_drift reads -33.0 counts at 0 C and +27.5 counts at 70 C
+against +-20 and is missed (section 11). A stretch row gates nothing, so it
+is printed by every run and not listed as open. The design's own open items
+stand in signoff/pending with their figures: the resistor corner run
+against the MOS corner (crossing_resistor_corner), the excursion's 2.6 MHz
+design value at ss_cold, the blocks' current budgets, V(bot) under
+mismatch, the input common-mode sensitivity (section 9), CI's time on two
+cores, and the sign-off tool's netlist column, which labels every figure
+"schematic".
 
 The function rows read convert: at each corner the bench trims with its
 short search, then converts three windows of 62.5 us at 0 V, +0.3 V and
--0.45 V with the logic acting in d_cosim. At tt the windows read
-magnitudes 2, 111 and 127, at ss_cold 0, 54 and 127 and at ff_hot 1, 127
-and 127, each logic count within one of the periods that ngspice counts
-(CI run of 45e08fe). The comparator row is from the schematic with 20
-mismatch samples, and its two figures are the low and high ends of three
-sigma of the offset.
+-0.45 V on the extracted core with the logic acting in d_cosim. At tt the
+windows read magnitudes 2, 111 and 127, at ss_cold 0, 54 and 127 and at
+ff_hot 1, 127 and 127, each logic count within one of the periods that
+ngspice counts (CI run of 45e08fe). The comparator row is from the
+schematic with 20 mismatch samples, and its two figures are the low and
+high ends of three sigma of the offset.
 
 6. Law
 ======
@@ -220,7 +222,7 @@ run of 45e08fe).
      - 237.9
      - 191.9
      - 292.1
-   * - Ring low level at zero input (V)
+   * - Minimum of node n1 at zero input (V)
      - 0.141
      - 0.111
      - 0.221
@@ -233,13 +235,15 @@ run of 45e08fe).
      - 0.958
      - 0.760
 
-V(bot) is held between 0.106 and 0.115 V at the three corners, but the
-minimum of node n1 at zero input is 0.141 V at tt, 0.111 V at ss_cold and
-0.221 V at ff_hot, so at ff_hot the nodes stop about 0.1 V above the
-bottom rail. The cause has not been examined yet; the excursion at ff_hot
-is still the largest of the three, and the figure stands in
-signoff/pending against the architecture's low level of about 0.12 V at
-every corner.
+The ring's low level, V(bot), stays inside the plan's band of 0.10 to 0.14
+V at every corner, between 0.106 and 0.115 V (vco_curve, extracted, CI run
+of 45e08fe). The nodes themselves stop short of it by a margin that grows
+at the fast corner: node n1's minimum at zero input is 0.141 V at tt, 0.111
+V at ss_cold and 0.221 V at ff_hot. At ff_hot the saved waveform of that
+run's deck, rerun from its run folder, shows n1 swinging between 0.221 and
+0.755 V on every cycle with V(bot) at 0.107 V and V(top) at 0.760 V. The
+excursion there is still the largest of the three corners, and the cause of
+the gap has not been examined.
 
 The ring's common mode departs from the specification's VDD/2 for a
 measured reason. The varactors' law lives at the bottom of the swing, so
@@ -248,8 +252,8 @@ centring the ring on VDD/2, and the node average sits at 0.533 V (tt),
 0.545 V (ss_cold) and 0.519 V (ff_hot) with the inputs at VDD/2 (cm_step,
 extracted, CI run of 3e6c6dc). With the low level at 0.10 V instead of
 0.14 V the ring alone gives 4.7% instead of 3.8% of its frequency at
-0.4 V at ss and 0 C (make ring-law, schematic with ideal supplies), and a
-ring centred on VDD/2 could not hold its low level under about 0.25 V.
+0.4 V at ss and 0 C (make ring-law, schematic with ideal supplies,
+revision 523482a).
 
 7. Transfer
 ===========
@@ -278,7 +282,7 @@ model_core.
 The model is checked against the core in the same bench. Both are trimmed
 and timed at zero and at +0.4 V, and the model's excursion differs from the
 core's by -0.77%, +1.63%, -1.33% at tt, ss_cold and ff_hot (model 3.029,
-2.478, 3.711 MHz against the core's 3.053, 2.438, 3.761 MHz; model_core, CI
+2.478, 3.711 MHz against the extracted core's 3.053, 2.438, 3.761 MHz; model_core, CI
 run of 45e08fe), inside the row's 3%.
 
 The zero code that the model's codes show is narrower than its table's
@@ -390,7 +394,8 @@ against 10 uA. The split has not been measured on the drawn core.
 The part is trimmed once at 27 C and runs over 0 to 70 C at that code.
 trim_drift trims at 27 C and times the ring at zero input at 0 and 70 C
 with that code, and make drift-convert runs the whole conversion with the
-logic at 0 and 70 C with the code found at 27 C.
+logic at 0 and 70 C with the code found at 27 C. The table below is from
+trim_drift on the extracted core (CI run of 45e08fe).
 
 .. list-table:: Drift at tt, 1.8 V, trimmed at 27 C
    :header-rows: 1
@@ -413,13 +418,13 @@ logic at 0 and 70 C with the code found at 27 C.
      - 0
      - +27.5
 
-The bias mixes a PTAT and a CTAT current against the ring's own
-temperature coefficient. The drift stays inside the design budget of
-60 counts and outside the specification's stretch row of 20 counts, which
-stands in signoff/pending. With the whole conversion at the 27 C code
-(make drift-convert, extracted, revision 7725ebd, doc/conversion_records.rst)
-zero input read magnitude 32 at 0 C, one code error against convert's
-rule of at most 2, and magnitude 0 at 70 C.
+The bias mixes a PTAT and a CTAT current against the ring's own temperature
+coefficient. The drift stays inside the design budget of 60 counts and
+outside the specification's stretch row of 20 counts, which the sign-off
+prints as missed. With the whole conversion at the 27 C code (make
+drift-convert, extracted, revision 7725ebd, doc/conversion_records.rst)
+zero input read magnitude 32 at 0 C, one code error against convert's rule
+of at most 2, and magnitude 0 at 70 C.
 
 12. Trim
 ========
@@ -440,13 +445,13 @@ count at each new window.
    (32 kHz a window) from four times the target. error holds the final
    sum minus four times the target.
 
-A search takes 12 measurements of five windows (five coarse, five fine
-and the two final codes) and up to two windows to align and decide, 62
-windows or 3.9 ms from start to done in the logic testbench, and leaves
-the error within half a fine step (about 20 kHz at 64 MHz) and a quarter
-count of window phase.
-A code on a rail is legal. The tester reads the code from the trim
-register and stores it, and writes it back through load at power-up.
+A search takes 12 measurements of five windows (five coarse, five fine and
+the two final codes) and up to two windows to align and decide, 62 windows
+or 3.9 ms from start to done in the logic testbench (logic bench, CI run of
+45e08fe), and leaves the error within half a fine step (about 20 kHz at 64
+MHz) and a quarter count of window phase. A code on a rail is legal. The
+tester reads the code from the trim register and stores it, and writes it
+back through load at power-up.
 
 .. list-table:: Trim timing
    :header-rows: 1
@@ -462,6 +467,19 @@ register and stores it, and writes it back through load at power-up.
      - 62 windows, 3.875 ms
    * - Trimmed error, limit
      - within +-32 kHz (8 counts in the four-window sum)
+
+The arrays depart from the specification's step sizes for measured reasons.
+A coarse step moves the ring's frequency by 1.18% at tt, 1.26% at ss_cold
+and 0.89% at ff_hot instead of about 1.5%, because V(top) rises with the
+current, and the step was widened by a quarter so that the fast corner
+keeps two codes of reach (doc/failures/trim_source_coarse_reach.rst). A
+fine unit carries about 0.06% of the top current instead of 0.1%, and moves
+the frequency by 0.050%, 0.051% and 0.040% (model bench, steps about code
+16/16, extracted, CI run of 45e08fe). A 0.1% unit would be a 64 kHz step at
+64 MHz, so half a step would fill the whole +-32 kHz trim limit. With the
+smaller unit the 32 fine units still span 1.3 to 1.4 coarse steps, so
+neighbouring coarse codes overlap and the search has no gap at a coarse
+carry.
 
 The trim bench runs the search as one transient on the extracted core at
 1.8 V and 27 C. It left the ring +9.8 kHz from 64 MHz at tt (coarse/fine
@@ -489,7 +507,9 @@ specification's trim task. The drawn core's frequency settles within
 The drawn core is one klayout.db script, layout/draw_core.py. The three
 drawn cells and their matching are listed below, and each passes DRC and
 LVS in its own configuration (signoff/vco_ring.toml,
-signoff/restorer_stage.toml and signoff/cm_loop.toml).
+signoff/restorer_stage.toml and signoff/cm_loop.toml). The sizes are the
+drawn cells' bounding boxes, whose areas signoff printed in the CI run of
+45e08fe.
 
 .. list-table:: Drawn cells
    :header-rows: 1

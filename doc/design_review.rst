@@ -43,7 +43,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - code_errors only compared two counts, so a ring with no law or no trim scored zero.
      - major
      - Known answers at 0 V, +0.3 V and -0.45 V after a trim found by the bench, valid low until the second capture, the comparator deciding mid-window.
-     - convert at every corner. make r4-runs applies each test bug to a copy and runs convert at tt: the Vin varactors on vip read magnitude 0 at -0.45 V and the trim forced to coarse 0 read 127 at zero input, one code error each (doc/conversion_records.rst).
+     - convert at every corner. make r4-runs applies each test bug to a copy and runs convert at tt: the Vin varactors on vip read magnitude 0 at -0.45 V and the trim forced to coarse 0 read 127 at zero input, one code error each (extracted, revisions 4b9b005 and 7725ebd, doc/conversion_records.rst).
    * - R5
      - Fifty-five flops at the ring rate cost about 95 uW.
      - major
@@ -58,7 +58,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - The six-window spike record takes over 30 minutes of CPU.
      - major
      - The function rows read the three-window convert bench, and the spike record becomes a make target.
-     - make spike-record, six windows at tt with 0 code errors in 2,918 CPU s (doc/conversion_records.rst). CI prints its wall time.
+     - make spike-record, six windows at tt with 0 code errors in 2,918 CPU s (extracted, revision a914321, doc/conversion_records.rst). CI prints its wall time.
    * - R8
      - The zero-input count moved about one count per millivolt of input common-mode offset.
      - major
@@ -68,7 +68,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - A beta-multiplier bias moves the trimmed count by hundreds of counts over 0 to 70 C.
      - major
      - PTAT and CTAT currents mixed in bias_gen against the ring's own coefficient.
-     - trim_drift at tt, 0 and 70 C, with the code trimmed at 27 C, read -33.0 and +27.5 counts (extracted, clean-clone CI run of 45e08fe; -33.0 and +27.3 in the run of 5d46930), inside the design budget of 60 and outside the stretch row of 20. make drift-convert ran the conversion at 0 and 70 C with the 27 C code: zero input read magnitude 32 at 0 C, one code error, and 0 at 70 C (doc/conversion_records.rst).
+     - trim_drift at tt, 0 and 70 C, with the code trimmed at 27 C, read -33.0 and +27.5 counts (extracted, clean-clone CI run of 45e08fe; -33.0 and +27.3 in the run of 5d46930), inside the design budget of 60 and outside the stretch row of 20. make drift-convert ran the conversion at 0 and 70 C with the 27 C code: zero input read magnitude 32 at 0 C, one code error, and 0 at 70 C (extracted, revision 7725ebd, doc/conversion_records.rst).
    * - R10
      - A raised target pin asks for more than the trim range.
      - major
@@ -158,7 +158,7 @@ refers to signoff/dayspike_adc.toml unless a make target is named.
      - The zero-input count followed the input common mode by about one count per mV.
      - major
      - Unity tracking of the inputs' common mode (R23).
-     - vco_curve prints cm_counts_per_mv at every corner, make ring-cm. It read -1.06, -1.14 and -0.89 counts per mV at tt, ss_cold and ff_hot in the CI run of 50936a3. The clean-clone CI run of 45e08fe read -1.10, -1.12 and -0.99 on the extracted core (R38, pending). make ring-cm shows the ring following its inputs one for one still gives -1.03 counts per mV: the remaining term is the varactors' wells on VDD, which the ring cannot follow (doc/failures/cm_sensitivity_body_term.rst).
+     - vco_curve prints cm_counts_per_mv at every corner, make ring-cm. It read -1.06, -1.14 and -0.89 counts per mV at tt, ss_cold and ff_hot on the schematic in the CI run of 50936a3. The clean-clone CI run of 45e08fe read -1.10, -1.12 and -0.99 on the extracted core (R38, pending). make ring-cm shows the ring following its inputs one for one still gives -1.03 counts per mV (schematic, tt, revision not recorded): the remaining term is the varactors' wells on VDD, which the ring cannot follow (doc/failures/cm_sensitivity_body_term.rst).
    * - R28
      - The corners and the mismatch used the whole coarse range.
      - major

@@ -53,16 +53,18 @@ at zero.
 Each window is timed over the whole periods between the falling crossings
 of n1 through cm_sense inside it, as the settling bench times the ring
 (trim_settling.rst, section 1). ring_clk's rises are counted in the same
-windows and must agree within one, or the bench fails. In a table run at
-tt the edges of ring_clk lay 40 to 70 ps rms off a straight line through
-each window and those of n1 1 to 5 ps, and the two read the same window up
-to 180 ppm (0.7 code) apart. Timed on ring_clk, the points within 16 mV
-of zero came out up to 12 kHz apart where the square law moves them by
-1 to 5 kHz. Timed on n1, the first half of each window read within 32 ppm
-of the whole window at ff_hot, with no sign that followed the input steps,
-so the 0.3 us settling was kept and, from revision 76228e5, the windows
-were cut to 0.5 us, because the model's fault reruns this bench at every
-corner.
+windows and must agree within one, or the bench fails. The figures that
+follow are from table runs of the model bench on the extracted core with 1
+us windows, before revision 76228e5, whose revision was not recorded. In a
+table run at tt the edges of ring_clk lay 40 to 70 ps rms off a straight
+line through each window and those of n1 1 to 5 ps, and the two read the
+same window up to 180 ppm (0.7 code) apart. Timed on ring_clk, the points
+within 16 mV of zero came out up to 12 kHz apart where the square law moves
+them by 1 to 5 kHz. Timed on n1, the first half of each window read within
+32 ppm of the whole window at ff_hot, with no sign that followed the input
+steps, so the 0.3 us settling was kept and, from revision 76228e5, the
+windows were cut to 0.5 us, because the model's fault reruns this bench at
+every corner.
 
 A second, short deck is the comparator bench's own (benches/comparator.sp)
 without its line that turns mismatch on, so the offset is the nominal
@@ -169,7 +171,8 @@ figures come first.
      - +0.0015
 
 The nominal comparator's offset is below the search's resolution at every
-corner. The model's figures follow.
+corner. The model's figures follow, with the extracted core's beside them
+(model and model_core, revision 76228e5).
 
 .. list-table:: Model on the table, and the excursion against the core
    :header-rows: 1
@@ -219,17 +222,18 @@ corner. The model's figures follow.
      - +1.63
      - -1.33
 
-The model scales the whole table by its trim factor, so its excursion
-grows in proportion to f(0). The core's grew 0.8% faster than that from
-code 16/16 to 21/6 at tt, and 1.6% slower from 16/16 to 22/23 at ss_cold.
+The model scales the whole table by its trim factor, so its excursion grows
+in proportion to f(0). In the runs of 76228e5 the extracted core's grew
+0.8% faster than that from code 16/16 to 21/6 at tt, and 1.6% slower from
+16/16 to 22/23 at ss_cold.
 
 The zero-code width that the ramp reads from the codes follows the trim's
 residual. With first-order shaping a ring one count below the target
-already averages magnitude 1 at zero input, so at tt, where the model's
-search left it one count low, the codes reach one code at 9.7 mV, and at
-ss_cold, where it landed on the target, at 32.8 mV beside the curve's
-32.5 mV. The curve's width, which the specification's ratio reads, does
-not depend on the trim.
+already averages magnitude 1 at zero input, so in the runs of 76228e5 at
+tt, where the model's search left it one count low, the codes reach one
+code at 9.7 mV, and at ss_cold, where it landed on the target, at 32.8 mV
+beside the curve's 32.5 mV. The curve's width, which the specification's
+ratio reads, does not depend on the trim.
 
 5. Planted fault
 ================
