@@ -112,3 +112,83 @@ def test_every_row_of_the_limits_has_a_source():
     for spec in tomllib.loads(datasheet.LIMITS.read_text())["spec"]:
         assert datasheet.source_of(spec["name"])
         assert datasheet.limit_text(spec)
+
+
+CURVE_LOG = """\
+trim_coarse = 21
+trim_fine = 6
+top_v = 0.877
+bot_v = 0.115
+low_v = 0.141
+f0_fit_mhz = 64.0114
+excursion_mhz = 3.04815
+excursion_neg_mhz = 3.0562
+full_scale_codes = 237.978
+full_scale_codes_neg = 237.902
+zero_code_width_mv = 27.948
+full_scale_v = 0.321816
+full_scale_code_width_mv = 1.35688
+width_ratio = 20.5972
+"""
+
+
+def fake_spec(tmp_path):
+    spec = tmp_path / "spec"
+    for number, corner in enumerate(datasheet.CORNERS):
+        for bench, text in (("vco_curve", CURVE_LOG.replace("3.04815", f"3.0{number}")),
+                            ("model", f"zero_code_width_mv = 9.{number}\ncurve_zero_code_width_mv = 28.4\n")):
+            folder = spec / bench / f"{corner}_vdd_1.8"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(text)
+    for temp, count in ((0, 3967.65), (70, 4028.08)):
+        folder = spec / "trim_drift" / f"tt_temp_{temp}_vdd_1.8"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"trim_coarse = 21\ntrim_fine = 6\ncount_27c = 4000.61\n"
+                                            f"count_at_temp = {count}\ncount_drift = {count - 4000.61}\n")
+    return spec
+
+
+def rows_of(table):
+    lines = table.split(".. list-table::", 1)[1].splitlines()
+    rows, row = [], None
+    for line in lines:
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            rows.append(row)
+        elif line.startswith("     - "):
+            row.append(line[7:])
+    return rows
+
+
+def test_law_table_puts_each_corner_in_its_column(tmp_path):
+    rows = rows_of(datasheet.law_table(fake_spec(tmp_path), "abc1234"))
+    assert rows[0] == ["Figure", "tt", "ss_cold", "ff_hot"]
+    assert ["Excursion at +0.4 V (MHz, row min 2.1)", "3.000", "3.010", "3.020"] in rows
+    assert ["Trim code found by the bench (coarse/fine)", "21/6", "21/6", "21/6"] in rows
+
+
+def test_width_table_reads_the_model_beside_the_curve(tmp_path):
+    rows = rows_of(datasheet.width_table(fake_spec(tmp_path), "abc1234"))
+    assert ["Zero-code width, model's codes (mV)", "9.00", "9.10", "9.20"] in rows
+    assert ["Ratio (row min 20, 16 at tt)", "20.6", "20.6", "20.6"] in rows
+
+
+def test_drift_table_orders_cold_27_and_hot(tmp_path):
+    rows = rows_of(datasheet.drift_table(fake_spec(tmp_path), "abc1234"))
+    assert rows[0] == ["Figure", "0 C", "27 C", "70 C"]
+    assert rows[2] == ["Zero-input count in a window", "3967.7", "4000.6", "4028.1"]
+    assert rows[3] == ["Drift from 27 C (counts, stretch row +-20)", "-33.0", "0", "+27.5"]
+
+
+def test_tables_fail_on_a_missing_or_doubled_run(tmp_path):
+    spec = fake_spec(tmp_path)
+    doubled = spec / "vco_curve" / "tt_vdd_1.8_sample_1"
+    doubled.mkdir()
+    (doubled / "command.log").write_text(CURVE_LOG)
+    with pytest.raises(ValueError, match="runs at tt"):
+        datasheet.law_table(spec, "abc1234")
+    with pytest.raises(ValueError, match="runs at tt"):
+        datasheet.power_table(spec, "abc1234")
+    (spec / "trim_drift" / "tt_temp_70_vdd_1.8" / "command.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        datasheet.drift_table(spec, "abc1234")
