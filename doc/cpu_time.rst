@@ -127,3 +127,13 @@ under the 60 minutes that CI is held to and over its aim of 30; a machine
 with 2 cores would need about 157 minutes, which stays in signoff/pending.
 The run before it, of 51ac7ac, lost the flow rows because the stock flow's
 make inherited the job server of ``make check`` (failures/flow_parallel_make.rst).
+
+A second clean-clone CI run, of 47856d9, read the same values.csv as the
+run of 45e08fe, but took 3,732 s of wall time and 377.3 CPU minutes. The
+same decks took 20 to 30% more CPU (convert 1,947 to 2,178 s against 1,584
+to 1,698 s), so the 60 minutes that CI is held to were missed. In that run
+convert's three runs held three cores until 2,300 s into the spec group,
+model_core and flow started only after them, and the group ended at
+2,994 s. The faults took 669 s after it, because the Vin-on-vip fault ran
+its three model benches of about 340 s in two rounds. The defect stands in
+signoff/pending (ci_wall_time).

@@ -132,13 +132,16 @@ all four configurations and 180 unit tests passed, in 3,214 s of wall time
 and 314.7 CPU minutes, both printed by `.ci/run`. The convert runs took 26
 to 28 CPU minutes each on the extracted core, and the sign-off's planted
 faults 10 minutes of wall time after the rows; doc/cpu_time.rst gives each
-bench's time. signoff/pending lists what is still open, each with its best
-figure and run: the resistor corner crossed with the MOS corner, the
-excursion's design value at ss_cold, the blocks' current budgets, V(bot)
-under mismatch, the input common-mode sensitivity, CI's time on two cores,
-and the sign-off tool's netlist column. The stretch row on drift is missed
-(-33.0 and +27.5 counts against +-20, extracted). As a stretch row it
-gates nothing, and every run prints it.
+bench's time. A second clean-clone run, of 47856d9, gave the same values
+but took 3,732 s and 377.3 CPU minutes, over the 60 minutes that CI is
+held to, which stands in signoff/pending. signoff/pending lists what is
+still open, each with its best figure and run: the resistor corner crossed
+with the MOS corner, the excursion's design value at ss_cold, the blocks'
+current budgets, V(bot) under mismatch, the input common-mode sensitivity,
+CI's wall time and its time on two cores, and the sign-off tool's netlist
+column. The stretch row on drift is missed (-33.0 and +27.5 counts against
++-20, extracted). As a stretch row it gates nothing, and every run prints
+it.
 
 ## 4. Records outside CI
 
